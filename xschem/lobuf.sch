@@ -5,12 +5,15 @@ V {}
 S {}
 E {}
 T {Limiting LO buffer} 0 -440 0 0 0.4 0.4 {}
-T {A preamplifier pair drives a limiting pair directly, both with poly loads to vdd.} 0 -390 0 0 0.25 0.25 {}
+T {A preamplifier pair with poly loads drives a limiting pair with n+ diffusion loads directly.} 0 -390 0 0 0.25 0.25 {}
 T {The bias block copies MP1 and MP2 for vb_lo, so their size and bias must not change.} 0 -360 0 0 0.25 0.25 {}
 T {The preamplifier drop sets the limiter tail headroom, which is smallest at ss (about 0.2 V).} 0 -330 0 0 0.25 0.25 {}
 T {CT sets the second-harmonic ripple on tl. Without it the I/Q amplitude imbalance of qgen} 0 -300 0 0 0.25 0.25 {}
 T {turns into up to 1.1 degrees of phase error at ss_hot.} 0 -270 0 0 0.25 0.25 {}
 T {Tail legs are n units of W = 10 um, L = 0.5 um on vbn_a or vbn_b.} 0 -240 0 0 0.25 0.25 {}
+T {The limiter loads are n+ diffusion, not poly. Their smaller spread and larger positive temperature} 0 -210 0 0 0.25 0.25 {}
+T {coefficient put the lowest load at ss_cold and the highest at ss_hot, so the LO common mode keeps} 0 -180 0 0 0.25 0.25 {}
+T {VDD - 0.25 V at ss_cold while ff_hot keeps its swing. Poly of the same value at tt dropped 0.262 V there.} 0 -150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RP1
 W=1.41
 L=5.75
@@ -88,26 +91,26 @@ C {lab_pin.sym} 130 400 0 0 {name=l16 sig_type=std_logic lab=vbn_a}
 C {lab_pin.sym} 170 430 0 1 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 170 400 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {12 units A, 0.6 mA} 210 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=RL1
-W=2.85
-L=2.5
-model=res_high_po
+C {sky130_fd_pr/res_generic_nd.sym} 700 0 0 0 {name=RL1
+W=1
+L=3.6
+model=res_generic_nd
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 700 -30 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 30 0 0 {name=l20 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 680 0 0 0 {name=l21 sig_type=std_logic lab=vss}
-T {428 ohm, output pole 4.9 GHz at ss_hot} 730 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=RL2
-W=2.85
-L=2.5
-model=res_high_po
+T {430 ohm at tt, output pole 5.0 GHz at ss_hot} 730 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} 1000 0 0 0 {name=RL2
+W=1
+L=3.6
+model=res_generic_nd
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1000 30 0 0 {name=l23 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 980 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {428 ohm, LP swing at ff_hot vs CM drop} 1030 40 0 0 0.2 0.2 {}
+T {430 ohm, 0.225 V drop at ss_cold, LP swing at ff_hot} 1030 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 200 0 0 {name=ML1
 W=8
 L=0.15
