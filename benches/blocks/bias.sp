@@ -1,6 +1,7 @@
 * bias block testbench
 
 .include build/netlist/bias.spice
+.include build/netlist/qgen.spice
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -36,8 +37,30 @@ Xlegb drain_b vbn_b 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1080 nf=108
 + pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 + nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1 m=1
 
-* vb_lo load, qgen and lobuf gates
-Clo vb_lo 0 1p
+* vb_lo load: qgen with the LO pins at their common mode through 50 ohm, and the four
+* preamplifier gates of both lobufs. The couplers take most of the 4 pC that vb_lo must
+* deliver after EN rises, so a lumped capacitor does not stand in for them.
+Vlocm lo_cm 0 0.9
+Rlop lo_cm lop 50
+Rlon lo_cm lon 50
+Xqgen lop lon li_p li_n lq_p lq_n vb_lo 0 qgen
+Vpred pre_d 0 1.4
+Xpi1 pre_d li_p psrc 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
++ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1 m=1
+Xpi2 pre_d li_n psrc 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
++ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1 m=1
+Xpq1 pre_d lq_p psrc 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
++ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1 m=1
+Xpq2 pre_d lq_n psrc 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2
++ ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
++ pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
++ nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * preamplifier device at 0.3 mA with its source at 0.3 V, whose gate is the vb_lo target
 Vpsrc psrc 0 0.3
