@@ -4,8 +4,11 @@ BLOCKS   := qgen lobuf iqcore tank coil outbuf bias upmixer
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist test check review review-lo review-switch-offset review-tank review-band-edge clean
+.PHONY: all netlist layout layout-png extract core-nets test check review review-lo review-switch-offset review-tank review-band-edge review-headroom crossings clean
 
 # Netlist and run the single-sideband bench at tt in both ranges
 all: netlist
@@ -23,11 +26,36 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 # The top level netlist expands every block below it
 build/netlist/upmixer.spice: $(wildcard xschem/*.sch xschem/*.sym)
 
+# Draw the core in Magic from its script
+layout: build/layout/iqcore.gds
+
+build/layout/iqcore.gds: layout/iqcore.tcl
+	@rm -f $@
+	$(MAGIC) layout/iqcore.tcl </dev/null
+	@test -s $@ || { echo "layout: magic wrote no $@"; exit 1; }
+
+# Match the drawn core against its schematic and write its extracted netlist
+extract: netlist layout
+	signoff extract signoff/iqcore.toml iqcore
+
+# Wiring capacitance of the core's LO and output nets, from the extraction
+core-nets: extract
+	tclsh scripts/netcap.tcl --dir build/extracted > build/extracted/core_nets.txt
+	{ echo "Wiring capacitance of the drawn core's LO and output nets, in fF"; \
+	  echo "(make core-nets: scripts/netcap.tcl on build/extracted/iqcore.spice, capacitance only)"; \
+	  echo "Each total sums every extracted capacitor that touches the net, coupling included."; \
+	  echo "Gate and junction capacitance come from the device models and are not in these figures."; \
+	  echo; cat build/extracted/core_nets.txt; } > doc/results/core_nets.txt
+
+# Picture of the drawn core for the documents
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py
+
 test:
 	tclsh tests/run.tcl
 
 # Build from source, test, then sign off every configuration
-check: netlist test
+check: netlist layout test
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -36,19 +64,26 @@ check: netlist test
 	done
 
 # Design review runs outside CI; each writes its result under doc/results
-review: review-lo review-switch-offset review-tank review-band-edge
+review: review-lo review-switch-offset review-tank review-band-edge review-headroom
 
-review-lo: netlist
+review-lo: extract
 	tclsh scripts/review_lo.tcl doc/results/lo_drive.txt
 
 review-switch-offset: netlist
 	tclsh scripts/review_switch_offset.tcl doc/results/switch_offset.txt
 
-review-tank: netlist
+review-tank: extract
 	tclsh scripts/review_tank.tcl doc/results/tank_tuning.txt
 
-review-band-edge: netlist
+review-band-edge: extract
 	tclsh scripts/review_band_edge.tcl doc/results/band_edge.txt
+
+review-headroom: netlist
+	tclsh scripts/review_headroom.tcl doc/results/headroom.txt
+
+# Block and mixer benches at the crossing corners, outside CI
+crossings: netlist layout
+	tclsh scripts/crossings.tcl doc/results/crossings.txt
 
 clean:
 	rm -rf build

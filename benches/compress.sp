@@ -22,37 +22,24 @@ let vout = v(rf_p) - v(rf_n)
 let vin = v(bbi_p) - v(bbi_n)
 wrdata compress30.dat vout vin
 
-* Run 150 mV with the Gm and tail headroom
+* Run 150 mV with the Gm and tail drain-source voltages. Node voltages serve both the schematic
+* and the extracted core, whose devices are renumbered.
 alterparam abb=0.075
 reset
 save v(rf_p) v(rf_n) v(bbi_p) v(bbi_n)
-save @m.xdut.xcore.xmgip.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmgip.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xmgin.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmgin.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xmgqp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmgqp.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xmgqn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmgqn.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xmtaip.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmtaip.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xmtain.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmtain.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xmtaqp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmtaqp.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xmtaqn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmtaqn.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xmtbip.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmtbin.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xmtbqp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmtbqn.msky130_fd_pr__nfet_01v8[vdsat]
+save v(xdut.xcore.ci_p) v(xdut.xcore.ci_n) v(xdut.xcore.cq_p) v(xdut.xcore.cq_n)
+save v(xdut.xcore.si_p) v(xdut.xcore.si_n) v(xdut.xcore.sq_p) v(xdut.xcore.sq_n)
 tran 5p 200n 0 6.4p
 let vout = v(rf_p) - v(rf_n)
 let vin = v(bbi_p) - v(bbi_n)
-let hgm_ip = @m.xdut.xcore.xmgip.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmgip.msky130_fd_pr__nfet_01v8[vdsat]
-let hgm_in = @m.xdut.xcore.xmgin.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmgin.msky130_fd_pr__nfet_01v8[vdsat]
-let hgm_qp = @m.xdut.xcore.xmgqp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmgqp.msky130_fd_pr__nfet_01v8[vdsat]
-let hgm_qn = @m.xdut.xcore.xmgqn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmgqn.msky130_fd_pr__nfet_01v8[vdsat]
-
-* Legs A and B of a tail share drain and source, so V_DS is taken once
-let htail_ip_a = @m.xdut.xcore.xmtaip.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmtaip.msky130_fd_pr__nfet_01v8[vdsat]
-let htail_in_a = @m.xdut.xcore.xmtain.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmtain.msky130_fd_pr__nfet_01v8[vdsat]
-let htail_qp_a = @m.xdut.xcore.xmtaqp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmtaqp.msky130_fd_pr__nfet_01v8[vdsat]
-let htail_qn_a = @m.xdut.xcore.xmtaqn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmtaqn.msky130_fd_pr__nfet_01v8[vdsat]
-let htail_ip_b = @m.xdut.xcore.xmtaip.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmtbip.msky130_fd_pr__nfet_01v8[vdsat]
-let htail_in_b = @m.xdut.xcore.xmtain.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmtbin.msky130_fd_pr__nfet_01v8[vdsat]
-let htail_qp_b = @m.xdut.xcore.xmtaqp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmtbqp.msky130_fd_pr__nfet_01v8[vdsat]
-let htail_qn_b = @m.xdut.xcore.xmtaqn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmtbqn.msky130_fd_pr__nfet_01v8[vdsat]
-wrdata compress150.dat vout vin hgm_ip hgm_in hgm_qp hgm_qn htail_ip_a htail_in_a htail_qp_a htail_qn_a htail_ip_b htail_in_b htail_qp_b htail_qn_b
+let vds_gm_ip = v(xdut.xcore.ci_p) - v(xdut.xcore.si_p)
+let vds_gm_in = v(xdut.xcore.ci_n) - v(xdut.xcore.si_n)
+let vds_gm_qp = v(xdut.xcore.cq_p) - v(xdut.xcore.sq_p)
+let vds_gm_qn = v(xdut.xcore.cq_n) - v(xdut.xcore.sq_n)
+let vds_tail_ip = v(xdut.xcore.si_p)
+let vds_tail_in = v(xdut.xcore.si_n)
+let vds_tail_qp = v(xdut.xcore.sq_p)
+let vds_tail_qn = v(xdut.xcore.sq_n)
+wrdata compress150.dat vout vin vds_gm_ip vds_gm_in vds_gm_qp vds_gm_qn vds_tail_ip vds_tail_in vds_tail_qp vds_tail_qn
 .endc
 .end

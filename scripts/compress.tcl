@@ -14,7 +14,7 @@ proc gain {table flo fbb periods} {
 }
 
 measure::run {
-    set options [measure::options $argv {flo fbb} {periods 1 low compress30.dat high compress150.dat}]
+    set options [measure::options $argv {flo fbb} {periods 1 low compress30.dat high compress150.dat margin dsat}]
     set flo [measure::positive $options flo]
     set fbb [measure::positive $options fbb]
     set periods [measure::count $options periods]
@@ -30,16 +30,23 @@ measure::run {
     set gainLow [lindex [gain $low $flo $fbb $periods] 0]
     lassign [gain $high $flo $fbb $periods] gainHigh t0 t1
 
-    # Find the least headroom at the high level
-    lassign [measure::least $high [measure::matching $high hgm_*] $t0 $t1] gm gmColumn
-    lassign [measure::least $high [measure::matching $high htail_*] $t0 $t1] tail tailColumn
-    puts "# least Gm headroom in $gmColumn"
-    puts "# least tail headroom in $tailColumn"
+    # Take V_DS - V_dsat from device probes, or plain V_DS from node voltages
+    switch -- [dict get $options margin] {
+        dsat {lassign {hgm_* htail_* headroom_gm_mv headroom_tail_mv headroom} gmPattern tailPattern gmName tailName what}
+        vds {lassign {vds_gm_* vds_tail_* vds_gm_min_mv vds_tail_min_mv V_DS} gmPattern tailPattern gmName tailName what}
+        default {error "unknown margin '[dict get $options margin]' (known: dsat, vds)"}
+    }
+
+    # Find the least margin at the high level
+    lassign [measure::least $high [measure::matching $high $gmPattern] $t0 $t1] gm gmColumn
+    lassign [measure::least $high [measure::matching $high $tailPattern] $t0 $t1] tail tailColumn
+    puts "# least Gm $what in $gmColumn"
+    puts "# least tail $what in $tailColumn"
 
     measure::report [list \
         gain_low_db $gainLow \
         gain_high_db $gainHigh \
         delta_db [expr {$gainLow - $gainHigh}] \
-        headroom_gm_mv [expr {$gm * 1e3}] \
-        headroom_tail_mv [expr {$tail * 1e3}]]
+        $gmName [expr {$gm * 1e3}] \
+        $tailName [expr {$tail * 1e3}]]
 }

@@ -43,6 +43,13 @@ compress_record compress150.dat 0.15 0.45 $worstFirst
 compress_record reversed150.dat 0.15 0.45 $worstLast
 compress_record notail150.dat 0.15 0.45 {hgm_ip {0.1 50e-9}}
 
+# Node voltages in place of device probes, worst in the middle of each group
+set nodeWorst {
+    vds_gm_ip {0.02 60e-9} vds_gm_in {0.07 70e-9} vds_gm_qp {0.03 90e-9} vds_gm_qn {0.01 100e-9}
+    vds_tail_ip {0.05 50e-9} vds_tail_in {0.01 75e-9} vds_tail_qp {0.13 85e-9} vds_tail_qn {0.04 95e-9}
+}
+compress_record nodes150.dat 0.15 0.45 $nodeWorst
+
 # Check that a comment names the column of each least value
 proc expect_named {output columns} {
     foreach column $columns {
@@ -96,3 +103,20 @@ test "compress: non-numeric field fails" {
 test "compress: unknown option fails" {
     expect_failure compress.tcl "*unknown option '--level'*" --flo $flo --fbb $fbb --dir $work --level 0.15
 }
+
+test "compress: V_DS margins from node voltages" {
+    set result [run_script compress.tcl --flo $flo --fbb $fbb --dir $work --high nodes150.dat --margin vds]
+    expect_equal [dict get $result status] 0 "status"
+    expect_named [dict get $result output] {vds_gm_in vds_tail_qp}
+    set figures [figures [dict get $result output]]
+    expect_equal [lsort [dict keys $figures]] {delta_db gain_high_db gain_low_db vds_gm_min_mv vds_tail_min_mv} "figure names"
+    expect_near [dict get $figures vds_gm_min_mv] 130.0 0.5 "vds_gm_min_mv"
+    expect_near [dict get $figures vds_tail_min_mv] 70.0 0.5 "vds_tail_min_mv"
+}
+
+test "compress: device probes asked of a node record, and an unknown margin, fail" {
+    expect_failure compress.tcl "*no column matches 'hgm_\*'*" --flo $flo --fbb $fbb --dir $work --high nodes150.dat
+    expect_failure compress.tcl "*no column matches 'vds_gm_\*'*" --flo $flo --fbb $fbb --dir $work --margin vds
+    expect_failure compress.tcl "*unknown margin 'vdsat'*" --flo $flo --fbb $fbb --dir $work --margin vdsat
+}
+

@@ -67,30 +67,6 @@ C {lab_pin.sym} 920 170 0 0 {name=l40 sig_type=std_logic lab=si_n}
 C {lab_pin.sym} 920 230 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 200 0 0 {name=l42 sig_type=std_logic lab=vbn_b}
 C {lab_pin.sym} 920 200 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {capa.sym} 0 400 0 0 {name=Cwi1 m=1 value=5f}
-C {lab_pin.sym} 0 370 0 0 {name=l44 sig_type=std_logic lab=ci_p}
-C {lab_pin.sym} 0 430 0 0 {name=l45 sig_type=std_logic lab=vss}
-T {wire estimate} 20 390 0 0 0.2 0.2 {}
-C {capa.sym} 200 400 0 0 {name=Cwi2 m=1 value=5f}
-C {lab_pin.sym} 200 370 0 0 {name=l46 sig_type=std_logic lab=ci_n}
-C {lab_pin.sym} 200 430 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {wire estimate} 220 390 0 0 0.2 0.2 {}
-C {capa.sym} 400 400 0 0 {name=Cwi3 m=1 value=10f}
-C {lab_pin.sym} 400 370 0 0 {name=l48 sig_type=std_logic lab=loi_p}
-C {lab_pin.sym} 400 430 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {wire estimate} 420 390 0 0 0.2 0.2 {}
-C {capa.sym} 600 400 0 0 {name=Cwi4 m=1 value=10f}
-C {lab_pin.sym} 600 370 0 0 {name=l50 sig_type=std_logic lab=loi_n}
-C {lab_pin.sym} 600 430 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {wire estimate} 620 390 0 0 0.2 0.2 {}
-C {capa.sym} 800 400 0 0 {name=Cwi5 m=1 value=3f}
-C {lab_pin.sym} 800 370 0 0 {name=l52 sig_type=std_logic lab=si_p}
-C {lab_pin.sym} 800 430 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {wire estimate} 820 390 0 0 0.2 0.2 {}
-C {capa.sym} 1000 400 0 0 {name=Cwi6 m=1 value=3f}
-C {lab_pin.sym} 1000 370 0 0 {name=l54 sig_type=std_logic lab=si_n}
-C {lab_pin.sym} 1000 430 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {wire estimate} 1020 390 0 0 0.2 0.2 {}
 T {Q cell} 1400 -380 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -250 0 0 {name=MSq1 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -280 0 0 {name=l56 sig_type=std_logic lab=out_p}
@@ -151,38 +127,6 @@ C {lab_pin.sym} 2320 170 0 0 {name=l95 sig_type=std_logic lab=sq_n}
 C {lab_pin.sym} 2320 230 0 0 {name=l96 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2280 200 0 0 {name=l97 sig_type=std_logic lab=vbn_b}
 C {lab_pin.sym} 2320 200 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {capa.sym} 1400 400 0 0 {name=Cwq1 m=1 value=5f}
-C {lab_pin.sym} 1400 370 0 0 {name=l99 sig_type=std_logic lab=cq_p}
-C {lab_pin.sym} 1400 430 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {wire estimate} 1420 390 0 0 0.2 0.2 {}
-C {capa.sym} 1600 400 0 0 {name=Cwq2 m=1 value=5f}
-C {lab_pin.sym} 1600 370 0 0 {name=l101 sig_type=std_logic lab=cq_n}
-C {lab_pin.sym} 1600 430 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {wire estimate} 1620 390 0 0 0.2 0.2 {}
-C {capa.sym} 1800 400 0 0 {name=Cwq3 m=1 value=10f}
-C {lab_pin.sym} 1800 370 0 0 {name=l103 sig_type=std_logic lab=loq_p}
-C {lab_pin.sym} 1800 430 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {wire estimate} 1820 390 0 0 0.2 0.2 {}
-C {capa.sym} 2000 400 0 0 {name=Cwq4 m=1 value=10f}
-C {lab_pin.sym} 2000 370 0 0 {name=l105 sig_type=std_logic lab=loq_n}
-C {lab_pin.sym} 2000 430 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {wire estimate} 2020 390 0 0 0.2 0.2 {}
-C {capa.sym} 2200 400 0 0 {name=Cwq5 m=1 value=3f}
-C {lab_pin.sym} 2200 370 0 0 {name=l107 sig_type=std_logic lab=sq_p}
-C {lab_pin.sym} 2200 430 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {wire estimate} 2220 390 0 0 0.2 0.2 {}
-C {capa.sym} 2400 400 0 0 {name=Cwq6 m=1 value=3f}
-C {lab_pin.sym} 2400 370 0 0 {name=l109 sig_type=std_logic lab=sq_n}
-C {lab_pin.sym} 2400 430 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {wire estimate} 2420 390 0 0 0.2 0.2 {}
-C {capa.sym} 0 560 0 0 {name=Cwo1 m=1 value=15f}
-C {lab_pin.sym} 0 530 0 0 {name=l111 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 0 590 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {wire estimate, output route across both quads} 20 550 0 0 0.2 0.2 {}
-C {capa.sym} 400 560 0 0 {name=Cwo2 m=1 value=15f}
-C {lab_pin.sym} 400 530 0 0 {name=l113 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 400 590 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {wire estimate} 420 550 0 0 0.2 0.2 {}
 C {iopin.sym} 2700 -400 0 0 {name=p115 lab=bbi_p}
 C {iopin.sym} 2700 -360 0 0 {name=p116 lab=bbi_n}
 C {iopin.sym} 2700 -320 0 0 {name=p117 lab=bbq_p}
