@@ -5,15 +5,36 @@ namespace eval review {
 }
 source [file join $review::here corners.tcl]
 
-# Read the top-level netlist that make netlist wrote
-proc review::netlist {} {
-    set path build/netlist/upmixer.spice
+# Read a netlist that make wrote
+proc review::Read {path target} {
     if {![file readable $path]} {
-        error "no $path; run make netlist"
+        error "no $path; run make $target"
     }
     set fh [open $path]
     set text [read $fh]
     close $fh
+    return $text
+}
+
+# Read the top-level netlist, with the extracted core in place of the core's schematic
+# unless the schematic core is asked for
+proc review::netlist {{core extracted}} {
+    set text [Read build/netlist/upmixer.spice netlist]
+    if {$core eq "schematic"} {
+        return $text
+    }
+    if {$core ne "extracted"} {
+        error "unknown core view '$core' (known: extracted, schematic)"
+    }
+    set core [Read build/extracted/iqcore.spice extract]
+    set pattern {(?w)^\.subckt iqcore .*?^\.ends[^\n]*\n}
+    if {[regexp -all $pattern $text] != 1} {
+        error "build/netlist/upmixer.spice does not hold one iqcore subcircuit"
+    }
+    if {![regexp $pattern "$core\n" extracted]} {
+        error "build/extracted/iqcore.spice holds no iqcore subcircuit"
+    }
+    regsub $pattern $text [string map {\\ \\\\ & \\&} $extracted] text
     return $text
 }
 

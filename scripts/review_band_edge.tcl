@@ -20,7 +20,7 @@ foreach corner [dict keys $corners] {
 
 # Write the table
 set fh [open $result w]
-puts $fh "Image rejection at the band edges, whole mixer as schematic, HG, fBB = 20 MHz"
+puts $fh "Image rejection at the band edges, iqcore extracted in the schematic mixer, HG, fBB = 20 MHz"
 puts $fh "(make review-band-edge: benches/ssb.sp, window of the last baseband period)"
 puts $fh "These transistor figures are kept for the model's band run to be checked against."
 puts $fh ""

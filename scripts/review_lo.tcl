@@ -40,7 +40,7 @@ foreach corner [dict keys $corners] {
 
 # Write the table
 set fh [open $result w]
-puts $fh "LO drive at the quad gates, whole mixer as schematic"
+puts $fh "LO drive at the quad gates, iqcore extracted in the schematic mixer"
 puts $fh "(make review-lo: benches/review/lo_drive.sp and scripts/lo_drive.tcl)"
 puts $fh "Amplitudes are the differential LO fundamental, peak. The error is Q minus I, less 90 degrees."
 puts $fh "Checks: at least 0.5 V (HG) and 0.4 V (LP) at every corner; at most 1 degree at ss_hot and ff_hot"

@@ -15,7 +15,8 @@ proc offset_gate {netlist device gate volts} {
     return [review::substitute $netlist {^(\.subckt iqcore .*)$} "\\1\nVoffset_$device ${gate}_offset $gate $volts"]
 }
 
-set netlist [review::netlist]
+# Offset the schematic core, whose devices keep their schematic names
+set netlist [review::netlist schematic]
 set gm [offset_gate $netlist MGip bbi_p 4m]
 set cases [dict create gm_offset $gm gm_and_switch_offset [offset_gate $gm MSi1 loi_p -3.3m]]
 

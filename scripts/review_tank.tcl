@@ -26,7 +26,7 @@ foreach size $sizes {
 
 # Write the table
 set fh [open $result w]
-puts $fh "Tank MIM size against HG gain, whole mixer as schematic"
+puts $fh "Tank MIM size against HG gain, iqcore extracted in the schematic mixer"
 puts $fh "(make review-tank: benches/ssb.sp on netlist copies from scripts/review_tank.tcl)"
 puts $fh "Each of the two tank MIMs is W x W um. The schematic draws $drawn um."
 puts $fh ""
