@@ -67,11 +67,32 @@ to 2.5 kohm, which gives 31 ns with an ideal vb_lo step (benches/blocks/lopath_s
 vb_lo later than its 50 ns target
 ---------------------------------
 
-vb_lo settles 88 to 151 ns after EN rises (benches/blocks/bias.sp), against the 50 ns target.
-Its leg hangs on vbn_a, so it draws no current until the gate line has charged, and 37.5 uA then
-needs about 29 ns to slew 1 pF. The wake_up row is met at every corner (at most 154 ns), so the
-target is left open in signoff/pending. A separate reference tap or a line pre-charge would
-fix it.
+The bias block bench loaded vb_lo with a lumped 1 pF and showed vb_lo settling 88 to 151 ns after
+EN rises. The real load is qgen's two couplers behind 2.5 kohm, which take about 4.1 pC at tt and
+4.8 pC at ss_hot, so the bench understated the charge about four times. With qgen and the four
+preamplifier gates as the load (benches/blocks/bias.sp now includes them), the old generator took
+220 to 364 ns. Its leg hung on vbn_a, so it drew nothing until the gate line had charged. Neither
+a separate tap of IREF nor a pre-charge of vb_lo helped alone: IREF shares the lines' charge the
+moment EN closes the line switch, and the replica drained a pre-charged vb_lo because its leg
+still waited for vbn_a. Three attempts were made:
+
+1. A line pre-charge and a vb_lo boost, both fed by a copy of the reference whose gate stayed on
+   IREF. vb_lo settled in 44 to 46 ns at tt, but about 60 fC from the copy's gate landed on the
+   lines as it switched off, and the leg current took 97 to 104 ns. Dropped.
+2. The copy's gate isolated by a switch before the lines join, and the vb_lo leg fed from a
+   sampled copy of IREF held on a MIM. This met at tt, ss_hot and ff_hot (34 to 37 ns) but took
+   225 to 304 ns at ss_cold, where minimum lvt pass switches barely conducted and a long-L pfet
+   on a slow timer ramp switched late. Dropped.
+3. Attempt 2 with wider pass switches and half-size dummies, an inverter with an L = 1 um pfet
+   for the late gate, and a 20-unit copy with a 48 um pass gate. Kept.
+
+The fast path is a 20-unit copy of the reference that pre-charges vbn_a and drives a 20 times
+copy of the vb_lo generator for about 60 ns, timed by one-shots (MIMs discharged by about 5 uA
+from IREF). It has no loop and no self-biased node. The bias bench now gives 30 to 38 ns for
+vb_lo at every corner in both ranges, vb_lo within 0.5 to 1.0 mV of its old value, and 0.2 to
+3.2 nA of block power-down current, all on the schematic. The cost is about 2 mA drawn from VDD
+for 50 to 90 ns after EN, and the wake-up of the whole mixer at ss_cold fell from 155 to 29 ns
+in HG (``signoff sim signoff/upmixer.toml wake --corner ss_cold``, schematic).
 
 pfet leakage in the decode gates
 --------------------------------
@@ -105,3 +126,47 @@ Netlisting failed on port directions
 
 xschem exited with code 10 when a schematic used iopin for ports that its symbol declares as in
 or out. The ports now use ipin and opin to match the symbol.
+
+LO common mode low at ss_cold
+-----------------------------
+
+With 428 ohm res_high_po limiter loads, ``make review-lo`` put the LO common mode 0.262 V below
+VDD at ss_cold in HG, against the 0.25 V target that protects the switch, Gm and tail stack.
+The poly load spans 376 ohm at ff_hot to 476 ohm at ss_cold, and the ff_hot swing floor sets its
+value, so the common mode and the swing could not both be met with poly. The limiter loads are
+now n+ diffusion (res_generic_nd, 1/3.6, 430 ohm at tt), which spreads less over the res corners
+and has a larger positive temperature coefficient, so its lowest value falls at ss_cold. On the
+schematic (review-lo runs on a netlist copy) this gave 0.225 V at ss_cold and raised the least
+LO drive from 0.534 to 0.601 V in HG and from 0.440 to 0.496 V in LP, at unchanged current. Note
+that the kit's diffusion resistor has no mismatch term, and its contact resistance must be
+checked when lobuf is drawn.
+
+DRC errors in the first core layout
+-----------------------------------
+
+The first run of ``signoff run signoff/iqcore.toml --only drc,lvs,pex`` found four groups of
+errors, all from the via-stack procedure of layout/iqcore.tcl:
+
+- met2 spacing (m2.2), where via pads grown in y stuck 0.01 um out of the 0.5 um tail drain bars
+  and left notches under 0.14 um. Pads are no longer grown on metals that are already wires.
+- met3 enclosure of via2 (m3.4), where the middle metal3 pad of a stack was only the via box.
+  Metals between the ends of a stack now get pads on all sides.
+- via1 enclosure (via.4a, via.5a), after the first fix, where a 0.23 um metal1 strip is
+  narrower than a via1. Metal1 always gets a pad along y.
+- met2 at the resistor contacts (m2.4, m2.5), where mirrored coordinates reached the procedure
+  reversed and shrank the pads. The stack and tap procedures now sort their corners.
+
+LVS and the extraction met no failure.
+
+Tail current low on the extracted core
+--------------------------------------
+
+The first drawn tails were units of four 2.5 um fingers. A narrow finger has a different
+threshold from the 10/0.5 reference diode in the bias block, so the mirror ratio no longer held:
+the HG supply current at tt fell from 10.10 mA on the schematic to 9.55 mA with the core
+extracted (``signoff sim signoff/upmixer.toml ssb --corner tt``). LVS merged the fingers and
+matched, so only the simulation showed it. The 484 tail fingers also made every whole-mixer
+transient about eleven times slower than on the schematic. Each tail unit is now one 10/0.5
+finger on its own diffusion, like the reference. ``signoff sim signoff/iqcore.toml ssb --corner
+tt`` then gives 10.12 mA in HG, with one transient taking about 70 s of CPU time.
+
