@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, and the findings
 F1 to F8 below were fixed in the plan. S1 comes from a second reading of the plan and the
-specification. Each row gives the failing case, its severity, the fix, and the test or run that
-covers it, with its result where the part exists. Figures are from the schematic. "signoff run"
-is ``signoff run signoff/upmixer.toml`` as CI makes it, and the review runs are the make targets
-whose results are kept in ``doc/results/``.
+specification, and S2 from the bias block's bench while the core was drawn. Each row gives the
+failing case, its severity, the fix, and the test or run that covers it, with its result where
+the part exists. "signoff run" is ``signoff run signoff/upmixer.toml`` as CI makes it, which
+simulates iqcore extracted from its layout inside the otherwise schematic mixer. The review runs
+are the make targets whose results are kept in ``doc/results/``, and each says whether it ran the
+extracted or the schematic core.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +26,10 @@ whose results are kept in ``doc/results/``.
      - serious (blocks model_agreement)
      - The MIM is tuned on the whole mixer. The model takes the tank from an AC run loaded by
        iqcore and outbuf with 300 fF, and η from a transient of iqcore driven by both lobufs.
-     - ``make review-tank`` (whole-mixer MIM sweep, doc/results/tank_tuning.txt). model_agreement
-       and the check of the tank's f0 against the mixer's gain peak come with the model.
+     - ``make review-tank`` on the extracted core (doc/results/tank_tuning.txt): 13.5 um stays the
+       best size, with -1.90 dB at tt and -4.23 dB at ss_hot. 13.0 um would give -4.54 dB at
+       ff_hot. model_agreement and the check of the tank's f0 against the mixer's gain peak come
+       with the model.
    * - F2
      - Switch-pair offsets were given most of the carrier budget, but an offset leaks only DC and
        even harmonics of fLO. Switches sized for it load the lobuf and the tank, and LO skew had
@@ -33,19 +37,22 @@ whose results are kept in ``doc/results/``.
      - serious
      - Switches are 20 um lvt, sized for η and LO drive. The lobuf output pole is at 4.5 GHz or
        above. The drawn core gets a skew budget of 0.4 ps.
-     - ``make review-switch-offset``: 3.3 mV on one switch moves the carrier by 0.05 dB (limit
-       1 dB). ``make review-lo``: at least 0.527 V (HG) and 0.433 V (LP) at the quad gates, both at
-       ff_hot. carrier_suppression in the signoff run: 30.3 dBc worst of 20 seeds. The run on the
-       extracted core and the skew budget come with the layout.
+     - ``make review-switch-offset`` (schematic core): 3.3 mV on one switch moves the carrier by
+       0.05 dB (limit 1 dB). ``make review-lo`` (extracted core): at least 0.587 V (HG) and
+       0.483 V (LP) at the quad gates, both at ff_hot. carrier_suppression in the signoff run on
+       the extracted core: 28.76 dBc worst of 20 seeds (HG, seed 11). Only capacitance is
+       extracted, so the 0.4 ps skew budget is argued from equal drawn routes and matched
+       capacitance: ``make core-nets`` gives 9.50 to 9.53 fF on every LO line, with I and Q
+       within 0.001 fF and p and n within 0.031 fF, and 24.95 and 25.04 fF on out_p and out_n.
    * - F3
      - A single soft-limiting pair turns the RC-CR's +2.6 to -2.3 dB amplitude split into 0.8 to
        1.8 degrees of I/Q phase error.
      - serious
      - Each lobuf is a preamplifier and a limiter, and the limiter sees at least 0.6 V. The RC-CR
        uses res_high_po and MIM only.
-     - ``make review-lo``: at most 0.68 degrees at ss_hot and ff_hot at 2.400 and 2.4835 GHz.
-       function and image_rejection in the signoff run: 37.7 dB worst (ff_hot, HG). irr_band
-       comes with the model.
+     - ``make review-lo`` (extracted core): at most 0.65 degrees at ss_hot and ff_hot at 2.400
+       and 2.4835 GHz. function and image_rejection in the signoff run: 36.45 dB worst (ff_hot,
+       HG). irr_band comes with the model.
    * - F4
      - At 150 mV and ss_cold the Gm device falls into triode at the LO crossing, and the tail
        meets its V_dsat at the trough.
@@ -53,39 +60,43 @@ whose results are kept in ``doc/results/``.
      - The stack is budgeted at the crest and the crossing together, with lvt switches and tails
        of V_ov at most 0.2 V. The Gm devices are regular-Vt, which moves about 90 mV of the stack
        from the tails to the Gm.
-     - compress bench in the signoff run, at every corner: least V_DS - V_dsat 91.8 mV for the
-       Gm and 85.4 mV for the tails (both at ss_hot). The LO common mode target of VDD - 0.25 V
-       is missed at ss_cold in HG by 12 mV (``make review-lo``), listed in signoff/pending.
+     - ``make review-headroom`` (schematic core, since it probes devices by name): least
+       V_DS - V_dsat of 98.2 mV for the Gm and 85.6 mV for the tails, both at ss_hot. The compress
+       bench of the signoff run gives the plain V_DS on the extracted core. The limiter loads are
+       n+ diffusion, and ``make review-lo`` puts the LO common mode 0.225 V below VDD at ss_cold in
+       HG. At the ff_rc_high crossing it is 0.2511 V (``make crossings``, block bench), listed in
+       signoff/pending.
    * - F5
      - A detuned tank lifts the image against the wanted tone by up to 0.71 dB at 20 MHz and
        2.4835 GHz.
      - minor
      - The image rejection budget carries 0.7 dB of tank tilt.
-     - ``make review-band-edge``: ssb on the transistors in HG at 2.400 and 2.4835 GHz with
-       20 MHz baseband, at every corner, gives 37.5 dB worst (ff_hot, 2.400 GHz). irr_band and
-       the model's check against these runs come with the model.
+     - ``make review-band-edge`` (extracted core): ssb in HG at 2.400 and 2.4835 GHz with 20 MHz
+       baseband, at every corner, gives 36.26 dB worst (ff_hot, 2.400 GHz). irr_band and the
+       model's check against these runs come with the model.
    * - F6
      - The high-gain gain at ss_hot was 0.2 dB inside its limit, and 1.1 dB outside it with the
        MIM tuned on the tank alone.
      - serious
      - The HG target at tt is -2 dB, with 3 dB budgeted for the worst corner. The MIM is tuned on
        the whole mixer.
-     - gain_hg and gain_lp in the signoff run at every corner: -4.13 dB (ss_hot, HG) and
-       -10.06 dB (ff_hot, LP). At tt the HG gain is -2.07 dB.
+     - gain_hg and gain_lp in the signoff run on the extracted core, at every corner: -4.23 dB
+       (ss_hot, HG) and -9.78 dB (ss_hot, LP). At tt the HG gain is -1.90 dB.
    * - F7
      - Raising HG while EN is high shares charge between the gate lines and blanks every tail
        until they recharge. No row toggles HG.
      - minor
      - A change of HG while EN is high is allowed and must settle within the wake-up limit. The
        datasheet must say so.
-     - wake bench in the signoff run: after HG rises with EN high, 51.8 ns worst (ss_hot); after
-       HG falls, 4.3 ns; with HG rising 50 ns after EN, 154.6 ns from EN (ss_cold). The datasheet
-       is not written yet.
+     - wake bench in the signoff run on the extracted core: after HG rises with EN high, 53.7 ns
+       worst (ss_hot); after HG falls, 4.7 ns; with HG rising 50 ns after EN, 102.8 ns from EN
+       (ss_hot). At the crossings (``make crossings``) the same figures reach 57.9, 4.5 and
+       107.2 ns (ss_rc_low). The datasheet is not written yet.
    * - F8
      - The compression row did not fix the range, so in LP it could fail while HG works.
      - minor
      - The locked row sets HG.
-     - compression in the signoff run: 0.10 dB worst (ff_hot).
+     - compression in the signoff run on the extracted core: 0.088 dB worst (ff_hot).
    * - S1
      - The model's image rejection takes ε and φ from qgen and the lobufs only, so an I/Q error of
        the drawn core never reaches it. With 2.3 degrees more from the core, the mixer gives
@@ -95,3 +106,12 @@ whose results are kept in ``doc/results/``.
        through qgen and both lobufs, and applies them in the Q path without counting the lobuf
        error twice (doc/model.rst).
      - Comes with the model (signoff/pending, model_core_iq_error).
+   * - S2
+     - The bias bench loaded vb_lo with 1 pF, but qgen's couplers take about 4 pC after EN rises,
+       so vb_lo really settled in 220 to 364 ns against the 50 ns target.
+     - minor (wake_up was met)
+     - The bench loads vb_lo with qgen and the preamplifier gates. A fast path, a 20-unit copy of
+       the reference timed by one-shots, pre-charges vbn_a and boosts vb_lo for about 60 ns.
+     - bias bench (schematic): 30 to 38 ns at every corner in both ranges, and 26 to 42 ns at the
+       crossings (``make crossings``). wake_up in the signoff run: 32.3 ns worst.
+

@@ -6,7 +6,8 @@ microcontroller, built in SKY130 with 1.8 V devices only. It takes I and Q baseb
 drives the upper sideband differentially into 300 fF per side. Two double-balanced Gilbert
 cells sum their currents into one shared tank, so image rejection of at least 30 dB is reached
 at every corner without trim. The mixer wakes from power-down in under 500 ns, and two static
-pins select enable (EN) and the high-gain or low-power range (HG).
+pins select enable (EN) and the high-gain or low-power range (HG). Both Gilbert cells with their
+tail mirrors are drawn in Magic as one common-centroid core.
 
 ```
  LOP ─┐   ┌──────────────────┐ li± ┌────────┐ loi± ┌──────────────────────┐
@@ -20,38 +21,74 @@ pins select enable (EN) and the high-gain or low-power range (HG).
 
 ## Results
 
-Every figure below comes from the schematic of the whole mixer as transistors, simulated by
-`signoff run signoff/upmixer.toml` (the run that `make check` and CI make) with the benches
-named. The core is not drawn yet, so no figure comes from an extracted layout.
+Every figure below comes from `signoff run`, the run that `make check` and CI make. It
+simulates the whole mixer as transistors with iqcore extracted from its layout (wiring
+capacitance only) and every other block as its schematic. signoff/upmixer.toml holds the rows of
+the specification, and signoff/iqcore.toml checks the drawn core alone (DRC, LVS, extraction and
+its image rejection inside the otherwise schematic mixer). "Extracted core" in the source column
+means this mixed netlist. Results are the worst over the corners that each row names.
 
-| Figure | Limit | Result | Corner | Source | Bench |
+| Figure | Limit | Result | Corner | Source | Run, bench |
 |---|---|---|---|---|---|
-| Image rejection at tt, both ranges | at least 30 dB | 77.7 dB | tt, HG | schematic | ssb |
-| Image rejection, both ranges, every corner | at least 30 dB | 37.7 dB | ff_hot, HG | schematic | ssb |
-| Carrier suppression, worst of 20 seeds | at least 20 dBc | 30.3 dBc | tt, HG, seed 12 | schematic | ssb |
-| Conversion gain, HG | at least -6 dB | -4.13 dB | ss_hot | schematic | ssb |
-| Conversion gain, LP | at least -12 dB | -10.06 dB | ff_hot | schematic | ssb |
-| Gain at 30 mV less gain at 150 mV, HG | within 1 dB | 0.10 dB | ff_hot | schematic | compress |
-| Wake-up to within 1 dB of final amplitude | at most 500 ns (stretch 200 ns) | 155.5 ns | ss_cold, HG | schematic | wake |
-| Supply current, HG | at most 14 mA | 10.10 mA | tt | schematic | ssb |
-| Supply current, LP | at most 6 mA | 5.03 mA | tt | schematic | ssb |
-| Power-down current | at most 5 uA | 0.016 uA | ff_hot | schematic | pd |
-| Output noise at 2.45 GHz, estimate from .noise | reported | 5.40 nV/rtHz | ss_hot | schematic | noise |
+| Image rejection, HG, every corner | at least 30 dB | 36.45 dB | ff_hot | extracted core | signoff/iqcore.toml and signoff/upmixer.toml, ssb |
+| Image rejection at tt, both ranges | at least 30 dB | 68.07 dB | tt, HG | extracted core | signoff/upmixer.toml, ssb |
+| Image rejection, both ranges, every corner | at least 30 dB | 36.45 dB | ff_hot, HG | extracted core | signoff/upmixer.toml, ssb |
+| Carrier suppression, worst of 20 seeds | at least 20 dBc | 28.76 dBc | tt, HG, seed 11 | extracted core | signoff/upmixer.toml, ssb |
+| Image rejection, worst of the same 20 seeds | reported | 43.19 dB | tt, LP, seed 4 | extracted core | signoff/upmixer.toml, ssb |
+| Conversion gain, worst of the same 20 seeds | reported | -2.07 dB (HG), -7.74 dB (LP) | tt, seed 9 | extracted core | signoff/upmixer.toml, ssb |
+| Conversion gain, HG | at least -6 dB | -4.23 dB | ss_hot | extracted core | signoff/upmixer.toml, ssb |
+| Conversion gain, LP | at least -12 dB | -9.78 dB | ss_hot | extracted core | signoff/upmixer.toml, ssb |
+| Gain at 30 mV less gain at 150 mV, HG | within 1 dB | 0.088 dB | ff_hot | extracted core | signoff/upmixer.toml, compress |
+| Wake-up to within 1 dB of final amplitude | at most 500 ns (stretch 200 ns) | 32.3 ns | ss_hot, HG | extracted core | signoff/upmixer.toml, wake |
+| Supply current, HG | at most 14 mA | 10.11 mA | tt | extracted core | signoff/upmixer.toml, ssb |
+| Supply current, LP | at most 6 mA | 5.04 mA | tt | extracted core | signoff/upmixer.toml, ssb |
+| Power-down current | at most 5 uA | 0.019 uA | ff_hot | extracted core | signoff/upmixer.toml, pd |
+| Output noise at 2.45 GHz, estimate from .noise | reported | 5.39 nV/rtHz | ss_hot | extracted core | signoff/upmixer.toml, noise |
+| Core area (iqcore.area_um2) | | 5026 um2 (43.0 x 116.8 um) | | layout | signoff/iqcore.toml |
+| Core wiring capacitance (iqcore.wiring_fF) | | 884 fF | | extracted core | signoff/iqcore.toml |
 | Model gain against transistors | within 0.5 dB | not built | | | |
 | Image rejection over the band, from the model | at least 30 dB | not built | | | |
 
-Results are the worst over the corners that each row names. One ssb run takes about 14 s of CPU
-time. The whole `signoff run`, with its 20 mismatch seeds in both ranges and the planted fault,
-takes 34 to 45 minutes of CPU time, or 5 to 7 minutes on 8 cores.
+At tt the HG gain is -1.90 dB. With the core extracted, one ssb run takes about 70 s of CPU
+time, four to five times the schematic's. The whole CI run on a clean clone, with the 20
+mismatch seeds in both ranges and both planted faults, took 194 minutes of CPU time and 27 min
+48 s on 8 cores, apt included.
+
+## Drawn core
+
+![iqcore layout](doc/iqcore_layout.png)
+
+layout/iqcore.tcl draws iqcore in Magic from the kit's own device procedures, and `make layout`
+writes it to build/layout/iqcore.gds. The four Gm devices are sixteen two-finger units in one row,
+I and Q interleaved and mirrored about the axis, with dummies at both ends. The 80 tail units are
+single 10/0.5 fingers, the geometry of the reference diode, in a 3 x 27 grid inside a dummy ring
+with the centre unit a dummy, so that every leg of every side has its centroid on the centre.
+The two switch quads mirror each other about the axis, each differential pair shares its
+centroid, and the degeneration resistors lie side by side between dummies.
+
+Only capacitance is extracted, so the 0.4 ps LO skew budget rests on equal drawn routes and
+matched capacitance. Every LO line drives the same gates through the same tracks and vias. The
+extracted wiring capacitance, from `make core-nets` (doc/results/core_nets.txt), is:
+
+| Net | Wiring capacitance | Difference |
+|---|---|---|
+| loi_p, loq_p | 9.497 fF, 9.496 fF | Q less I: -0.001 fF |
+| loi_n, loq_n | 9.527 fF, 9.527 fF | Q less I: 0.000 fF |
+| loi_p, loi_n | | p less n: -0.030 fF |
+| loq_p, loq_n | | p less n: -0.031 fF |
+| out_p, out_n | 24.95 fF, 25.04 fF | p less n: -0.096 fF |
+
+Gate and junction capacitance come from the device models, and they are equal by construction.
 
 ## Getting started
 
-You need the SKY130 PDK (sky130A under `$PDK_ROOT`), xschem, ngspice, tclsh 8.6, GNU make and
-`signoff`, the project's sign-off command. On a fresh machine:
+You need the SKY130 PDK (sky130A under `$PDK_ROOT`), xschem, ngspice, Magic, tclsh 8.6, GNU make
+and `signoff`, the project's sign-off command. `make layout-png` also needs KLayout's Python
+module under `$PYTHON_EXE`. On a fresh machine:
 
 ```
 make          # netlist every schematic and run the ssb bench at tt in both ranges
-make check    # what CI runs: netlists from source, the tests, then signoff run on each configuration
+make check    # what CI runs: netlists and layout from source, the tests, then signoff run on each configuration
 ```
 
 xschem needs a `$HOME/.xschem` folder, which the Makefile creates. The last line of
@@ -77,18 +114,23 @@ With I = cos and Q = sin at the baseband pins, the wanted output lies at fLO + f
 | Path | Contents |
 |---|---|
 | xschem/ | one schematic and symbol for each block, and the top level upmixer |
+| layout/ | the Magic script that draws iqcore |
 | benches/ | the sign-off benches (ssb, compress, wake, pd, noise) and the stimulus they share |
 | benches/blocks/ | block testbenches of the LO path and the bias block |
-| benches/review/ | the LO drive bench of the design review runs |
-| scripts/ | measurement scripts read by the benches, and the review and run scripts |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement scripts, their inputs, and the planted fault |
-| doc/ | design review, design notes, the model's description and the review results |
+| benches/review/ | the LO drive and headroom benches of the design review runs |
+| scripts/ | measurement scripts read by the benches, the review, crossing and run scripts, and the layout picture |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners, which CI does not run |
+| tests/ | tests of the measurement scripts, their inputs, and the planted faults |
+| doc/ | design review, design notes, the model's description, the layout picture and the review results |
 
 ## Design review runs
 
 `make review` runs the design review's checks that CI does not, and writes each result under
-`doc/results/`: the LO drive at the quad gates at every corner (`review-lo`), a switch threshold
-shift against carrier (`review-switch-offset`), the tank MIM sweep on the whole mixer
-(`review-tank`) and image rejection at the LO band edges with 20 MHz baseband
-(`review-band-edge`). The table of findings is in `doc/design_review.rst`.
+`doc/results/`. The LO drive at the quad gates at every corner (`review-lo`), the tank MIM sweep
+on the whole mixer (`review-tank`) and image rejection at the LO band edges with 20 MHz baseband
+(`review-band-edge`) run with the core extracted. A switch threshold shift against carrier
+(`review-switch-offset`) and the Gm and tail headroom at 150 mV (`review-headroom`) probe
+devices by name, so they run on the schematic core. `make crossings` runs the mixer benches and
+the block benches at the crossing corners (doc/results/crossings.txt). The table of findings is
+in `doc/design_review.rst`.
