@@ -29,8 +29,9 @@ With lvt Gm devices the compress bench of ``signoff run`` printed a least V_DS -
 mV for the Gm at ss_hot, while the tails kept 172 mV. Wider Gm devices did not help, because the
 Gm source rises as far as V_dsat falls: the Gm margin is set by the quad's common node, the Gm
 gate and the Gm threshold. Regular-Vt Gm devices (nfet_01v8, 120/0.3) moved about 90 mV of the
-stack from the tails to the Gm. The compress bench of ``signoff run`` now prints at least 92 mV
-for the Gm and 85 mV for the tails at every corner. Larger switches (30 um) were tried first and
+stack from the tails to the Gm. The compress bench of ``signoff run`` then printed at least 92
+mV for the Gm and 85 mV for the tails at every corner (schematic core); ``make review-headroom``
+now gives these figures. Larger switches (30 um) were tried first and
 gave 25 mV, but they cut the LO at the quad gates to 0.508 V at ff_hot, so they were dropped.
 Those two figures come from the compress and LO drive decks run with scripts/runspice.tcl on
 netlist copies, which were not kept.
@@ -169,4 +170,14 @@ matched, so only the simulation showed it. The 484 tail fingers also made every 
 transient about eleven times slower than on the schematic. Each tail unit is now one 10/0.5
 finger on its own diffusion, like the reference. ``signoff sim signoff/iqcore.toml ssb --corner
 tt`` then gives 10.12 mA in HG, with one transient taking about 70 s of CPU time.
+
+Compress bench blind on the extracted core
+------------------------------------------
+
+The compress bench read V_DS - V_dsat from the Gm and tail devices by their schematic names. In
+the extracted core the devices are renumbered, so the first crossing run of the bench at
+ss_cold_typ (``make crossings``) found no such vectors and the compression row was not measured.
+The signed-off bench now takes the Gm and tail V_DS from node voltages, which both views share,
+and V_DS - V_dsat moved to ``make review-headroom`` on the schematic core, whose devices are the
+ones drawn.
 

@@ -38,8 +38,8 @@ extracted or the schematic core.
      - Switches are 20 um lvt, sized for η and LO drive. The lobuf output pole is at 4.5 GHz or
        above. The drawn core gets a skew budget of 0.4 ps.
      - ``make review-switch-offset`` (schematic core): 3.3 mV on one switch moves the carrier by
-       0.05 dB (limit 1 dB). ``make review-lo`` (extracted core): at least 0.587 V (HG) and
-       0.483 V (LP) at the quad gates, both at ff_hot. carrier_suppression in the signoff run on
+       0.05 dB (limit 1 dB). ``make review-lo`` (extracted core): at least 0.586 V (HG, ff_hot)
+       and 0.483 V (LP, ss_cold and ff_hot) at the quad gates. carrier_suppression in the signoff run on
        the extracted core: 28.76 dBc worst of 20 seeds (HG, seed 11). Only capacitance is
        extracted, so the 0.4 ps skew budget is argued from equal drawn routes and matched
        capacitance: ``make core-nets`` gives 9.50 to 9.53 fF on every LO line, with I and Q

@@ -14,12 +14,7 @@ namespace eval blocklog {
 
 # Read a run log, which must hold at least one line
 proc blocklog::read_log {path} {
-    if {![file exists $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $path]
     if {[string trim $text] eq ""} {
         error "$path: empty log"
     }

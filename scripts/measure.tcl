@@ -8,6 +8,17 @@ namespace eval measure {
     variable pi [expr {acos(-1.0)}]
 }
 
+# Read a whole text file
+proc measure::read_text {path} {
+    if {![file exists $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Tables
 
 proc measure::read_table {path {names {}}} {

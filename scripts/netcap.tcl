@@ -33,12 +33,7 @@ proc netcap::value {text} {
 
 # Sum, for every net, the capacitors that touch it, to ground and to other nets
 proc netcap::sums {path} {
-    if {![file exists $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $path]
 
     # Join continuation lines
     set lines {}

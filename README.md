@@ -49,8 +49,9 @@ means this mixed netlist. Results are the worst over the corners that each row n
 | Model gain against transistors | within 0.5 dB | not built | | | |
 | Image rejection over the band, from the model | at least 30 dB | not built | | | |
 
-At tt the HG gain is -1.90 dB. With the core extracted, one ssb run takes about 70 s of CPU
-time, four to five times the schematic's. The whole CI run on a clean clone, with the 20
+At tt the HG gain is -1.90 dB. With the core extracted, one ssb run at tt in HG takes about 70 s
+of CPU time (`signoff sim signoff/iqcore.toml ssb --corner tt`), four to five times the
+schematic's. The whole CI run on a clean clone, with the 20
 mismatch seeds in both ranges and both planted faults, took 194 minutes of CPU time and 27 min
 48 s on 8 cores, apt included.
 
