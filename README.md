@@ -52,8 +52,8 @@ means this mixed netlist. Results are the worst over the corners that each row n
 At tt the HG gain is -1.90 dB. With the core extracted, one ssb run at tt in HG takes about 70 s
 of CPU time (`signoff sim signoff/iqcore.toml ssb --corner tt`), four to five times the
 schematic's. The whole CI run on a clean clone, with the 20
-mismatch seeds in both ranges and both planted faults, took 194 minutes of CPU time and 27 min
-48 s on 8 cores, apt included.
+mismatch seeds in both ranges and both planted faults, took 174 minutes of CPU time and 24 min
+41 s on 8 cores, apt included (194 minutes and 27 min 48 s in the run before).
 
 ## Drawn core
 
