@@ -6,9 +6,10 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
+SPEC     ?= build/signoff/upmixer/spec
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout layout-png extract core-nets test check review review-lo review-switch-offset review-tank review-band-edge review-headroom crossings clean
+.PHONY: all model netlist layout layout-png extract core-nets test check review review-lo review-switch-offset review-tank review-band-edge review-headroom model-vs-transistors crossings datasheet clean
 
 # Netlist and run the single-sideband bench at tt in both ranges
 all: netlist
@@ -25,6 +26,13 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 # The top level netlist expands every block below it
 build/netlist/upmixer.spice: $(wildcard xschem/*.sch xschem/*.sym)
+
+# Compile the behavioural model
+model: build/model/upmixer.osdi
+
+build/model/upmixer.osdi: model/upmixer.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # Draw the core in Magic from its script
 layout: build/layout/iqcore.gds
@@ -55,9 +63,9 @@ test:
 	tclsh tests/run.tcl
 
 # Build from source, test, then sign off every configuration
-check: netlist layout test
+check: netlist layout model test
 	@echo "== signoff/pending"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(nothing pending)"; fi
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -80,6 +88,14 @@ review-band-edge: extract
 
 review-headroom: netlist
 	tclsh scripts/review_headroom.tcl doc/results/headroom.txt
+
+# Model and transistors at the band edges, and the tank block against the gain peak
+model-vs-transistors: extract model
+	tclsh scripts/model_vs_transistors.tcl doc/results/model_vs_transistors.txt
+
+# Datasheet plots and characteristics table from the last sign-off run's values and runs
+datasheet:
+	tclsh scripts/datasheet.tcl $(SPEC) doc/datasheet
 
 # Block and mixer benches at the crossing corners, outside CI
 crossings: netlist layout

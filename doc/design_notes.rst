@@ -181,3 +181,45 @@ The signed-off bench now takes the Gm and tail V_DS from node voltages, which bo
 and V_DS - V_dsat moved to ``make review-headroom`` on the schematic core, whose devices are the
 ones drawn.
 
+
+Model gain 12 dB low
+--------------------
+
+The first compiled model gave -13.8 dB at tt in HG against -1.90 dB for the transistors (the
+model bench's two ssb runs, outside signoff). The tank carries its coil current as the voltage of
+an internal node, scaled 1 V per mA, and the node's equation also divided the tank voltage by
+1 kohm. That made the coil a thousand times too large, so the model's tank was an RC load at the
+LO. With the scale written once, the model read -1.92 dB.
+
+Switching efficiency above one with the tank at the LO crossing
+---------------------------------------------------------------
+
+The plan took the tank's R, L and C from an AC run with the LO held at the crossing. At tt in HG
+the core's outputs then load the tank with 0.71 mS, against 0.034 mS with the quads steered, and
+the fitted tank R was 311 ohm. Since η comes from the core's current added back for its own
+output admittance, it absorbed the difference: η times the LO fundamental came to 1.21, more than
+an ideal square-wave commutation gives (``tclsh scripts/model_bench.tcl`` at tt, hg=1). The gain
+still agreed, but the tank's Q, and with it the tilt across the band, was that of a core at the
+crossing, where a limited LO spends little of its period. The tank run now holds both lobufs
+static. That gives 394 ohm at tt in HG and η times the fundamental of 0.95, with the same
+gain error of -0.02 dB.
+
+Lobuf law refused in a fault run
+--------------------------------
+
+The first try of a lobuf fault at ff_hot stopped in the band bench with "no limiting law",
+because the fit of the lobuf's law asked for a small-signal gain above one. A buffer with a gain
+below one is still described by the same tanh law, so the fit now asks only for a positive gain
+and a positive saturation. The fault that was kept (limiter loads at the poly loads' geometry)
+has a lobuf gain of 0.87 at ff_hot.
+
+LO common mode 1.1 mV low at the ff_rc_high crossing
+----------------------------------------------------
+
+With the limiter loads at 1/3.6, the lopath block bench put the LO common mode at the quad gates
+0.2511 V below VDD at the ff_rc_high crossing in HG (``make crossings``), against the 0.25 V
+target that protects the Gm and tail V_DS. Fast devices at -40 C draw the most limiter current,
+and res high sets the largest load there. The loads are now 1/3.55, 419 ohm at tt instead of
+425 ohm, which takes 1.4 % off the LO swing where the least HG drive still had 0.086 V of margin.
+The first try already gave 0.2477 V there (``signoff sim crossings/upmixer.toml lopath --corner
+ff_rc_high --at hg=1``). Every review run and the crossing runs were made again after the change.

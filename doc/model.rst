@@ -1,55 +1,140 @@
 Behavioural model
 =================
 
-The Verilog-A model (model/upmixer.va, compiled with OpenVAF) is not built yet. This page fixes
-what it must carry, so that the model runs and their benches can be judged against it when they
-land. It is listed in signoff/pending under ``model`` and ``model_core_iq_error``.
+model/upmixer.va is a continuous-time Verilog-A model of the whole mixer, with the same pins as
+the transistor-level upmixer. ``make model`` compiles it with OpenVAF into
+build/model/upmixer.osdi. You load it in ngspice with ``osdi build/model/upmixer.osdi`` in the
+start-up file and place it as an N instance of a model card:
+
+.. code-block:: spice
+
+   .model umx upmixer g_in=... eta=... r_t=...
+   N1 vdd vss en hg iref lop lon bbi_p bbi_n bbq_p bbq_n rf_p rf_n umx
+
+Every parameter is a model parameter, so one card holds one corner and one range. The model reads
+no figure of its own: the ``model`` and ``band`` benches fit the card from block runs at the
+corner and range they simulate, and write it to model.params in their run folder.
 
 Equation
 --------
 
-The model is continuous-time only. Its output current is
+The core's output current is
 
 .. math::
 
-   i_{out} = \frac{4}{\pi}\,\eta\,G_m\,\left[v_I\,c_I(t) + (1 + \varepsilon)\,v_Q\,c_Q(t)\right]
+   i_{out} = \frac{4}{\pi}\,\eta\,\left[i_I(v_I)\,c_I(t) + (1 + \varepsilon)\,i_Q(v_Q)\,c_Q(t)\right]
 
-where :math:`c_I` and :math:`c_Q` are the LO after the RC-CR transfer and a limiter with the
-lobuf's measured law, and :math:`c_Q` carries the phase error :math:`\varphi`. The tank and the
-follower follow the core.
+where :math:`v_I` and :math:`v_Q` are the differential baseband voltages at the pins and each
+transconductor follows :math:`i(v) = G_m V_{sat} \tanh(v / V_{sat})`. The LO across LOP and LON
+passes through the RC-CR, :math:`a_{lo}/(1 + s\tau)` to I and :math:`a_{lo}\,s\tau/(1 + s\tau)` to
+Q, and each branch through the lobuf's law, so that
+
+.. math::
+
+   c(t) = \frac{\pi}{4} \tanh\!\left(\frac{g_{lim}\,x(t)}{V_{lim}}\right)
+
+has a unit fundamental when the LO is hard-limited. The phase error :math:`\varphi` rotates Q's
+drive before its limiter, using I scaled by :math:`2\pi f_{cal}\tau`, which is exact at
+:math:`f_{cal}` and off by under 2 % of :math:`\varphi` across the band. :math:`i_{out}` drives a
+parallel tank of :math:`R_t`, :math:`L_t` and :math:`C_t`, and the followers give
+:math:`A_{sf}` times the tank voltage about :math:`V_{out}` at RFP and RFN. The LO pins load the
+source with :math:`g_{in}` and :math:`c_{in}`, and EN gates the output current.
+
+The model has no noise, no mismatch and so no carrier, no supply current, and no wake-up
+transient. The lobuf's law is memoryless, so it carries no AM-to-PM conversion, and the baseband
+path has no phase error between I and Q. HG is not read: each range has its own card.
 
 Parameters
 ----------
 
-Every parameter comes from a block run at the run's own corner.
-
 .. list-table::
    :header-rows: 1
+   :widths: 12 8 40 40
 
    * - Parameter
+     - Unit
+     - Meaning
      - Block run
-   * - :math:`\varepsilon`, :math:`\varphi`
-     - qgen and both lobufs, loaded by iqcore, plus the core's own I/Q error (below)
-   * - :math:`G_m`
-     - iqcore, DC-biased
-   * - :math:`\eta`
-     - iqcore driven by both lobufs, transient
-   * - tank L, C and R
-     - AC run of coil and tank loaded by iqcore's outputs at their operating point (LO held at the
-       crossing) and by outbuf with 300 fF
-   * - :math:`A_{sf}`
-     - outbuf into 300 fF
+   * - g_in, c_in
+     - S, F
+     - differential LO input admittance
+     - AC, fixture l: LO pins through 50 ohm per side, at the LO
+   * - a_lo, tau_lo
+     - V/V, s
+     - RC-CR asymptote and time constant
+     - AC, fixture l: I and Q lobuf inputs over the pins' voltage, at the LO
+   * - lim_gain, lim_sat
+     - V/V, V
+     - lobuf law: small-signal gain and saturated differential peak
+     - DC, fixture g: one lobuf's input swept by ±0.3 V about vb_lo
+   * - gm_i, gm_q, vsat_i, vsat_q
+     - S, V
+     - each transconductor's law, as the current the tank sees
+     - DC, fixture g: each channel swept by ±0.3 V, both quads held static
+   * - eta
+     - 1
+     - switching efficiency against the model's own LO fundamental
+     - transient, fixture a: the I channel alone at 100 mV DC
+   * - eps, phi, f_cal
+     - 1, degrees, Hz
+     - I/Q gain and phase error left for the Q path
+     - transient, fixture a: Q alone against I alone
+   * - r_t, l_t, c_t
+     - ohm, H, F
+     - tank with every load on it
+     - AC, fixture t: a current across the core's outputs, 2.36 to 2.52 GHz
+   * - a_sf, v_out
+     - V/V, V
+     - followers into 300 fF, and the RF common mode
+     - AC and operating point, fixture t
 
-I/Q error of the drawn core
----------------------------
+Block runs
+----------
 
-:math:`G_m` and :math:`\eta` are shared by both channels, so without a further term no I/Q error
-of the core itself would reach the model. The extracted core can add more than its budget of
-0.5 degrees and 0.05 dB. For example, 2.3 degrees and 0.05 dB on top of the LO path's 1.0 degree
-and 0.1 dB give 30.4 dB before tank tilt, and with 0.7 dB of tilt at 20 MHz the mixer falls to
-29.7 dB while a model without the core's error would report about 38.9 dB.
+scripts/model.tcl makes every fixture from the netlist of the run itself: the corner's header, the
+blocks that the bench lists in ``cell`` (iqcore extracted), and two variants of the top level that
+bring the core's outputs and the LO nets out to ports. Each fixture has its own 50 uA reference,
+the bench's 50 ohm LO sources and 200 ohm baseband sources, and 300 fF per RF pin.
 
-The model must therefore take :math:`\varepsilon` and :math:`\varphi` from the extracted iqcore's
-output, measured at each corner one channel at a time while the core is driven through qgen and
-both lobufs. Both are applied in the model's Q path. Because that measurement already contains the
-LO path's error, the LO path's share must not be added a second time.
+- Fixture l is the whole mixer with the LO at rest and an AC LO. It gives the LO input admittance
+  and the RC-CR's two transfers at the LO.
+- Fixture t is the mixer without qgen, both lobufs held 0.3 V apart about vb_lo, and an AC
+  current across the core's outputs (tank, coil, followers, wires and the core's own drains). The
+  susceptance from 2.36 to 2.52 GHz is fitted by least squares to :math:`\omega C - 1/(\omega L)`
+  and R is read at the LO. The current that enters the core through its output ammeters gives the
+  core's own output admittance. The quads are held steered and not at the crossing, because a
+  limited LO keeps them steered most of its period: at the crossing the core loads the tank with
+  about twenty times the conductance (doc/design_notes.rst).
+- Fixture g is fixture t's circuit at DC, and gives both transconductor laws, the lobuf law, and
+  the transconductors' input-referred noise at baseband (``.noise`` with both quads steered).
+- Fixture a is the whole mixer in a transient with the LO running, the baseband held at rest to
+  60 ns, I alone at 100 mV DC to 70 ns, and Q alone to 80 ns. The core's current at the LO is read
+  over the last ten LO periods of each step, with what the core's own output admittance draws
+  added back. The rest step's current is taken off both.
+
+η is the I current's fundamental over :math:`(4/\pi)\,c_1\,i_I(v)`, where :math:`c_1` is the
+fundamental of the model's own :math:`c_I` at the LO drive the model computes. The ratio of the Q
+current to the I current carries the I/Q error of qgen, both lobufs and the drawn core together.
+:math:`\varepsilon` is its magnitude over what the model's own LO path and transconductors give,
+less one, and :math:`\varphi` is its angle less 90 degrees. The LO path's error is therefore
+counted once, and the core's own I/Q error reaches the model (design review S1).
+
+Benches
+-------
+
+Two command benches of signoff/upmixer.toml use the model. Both list every block in ``cell``,
+include signoff's header and netlist, and rerun their block runs, so no result passes between
+benches.
+
+- ``model`` (scripts/model_bench.tcl) fits the card at the row's corner and range, simulates the
+  model in the ssb bench's conditions, runs benches/ssb.sp on the same netlist as transistors, and
+  prints gain_err_db (model less transistors) with both gains and both image rejections, the
+  tank block's resonance (tank_f0_ghz), and the folded noise estimate vn_fold_nv.
+- ``band`` (scripts/band_bench.tcl) fits the card in HG at 2.44 GHz and simulates the model at
+  LO 2.400, 2.44 and 2.4835 GHz with baseband 1, 5, 10 and 20 MHz, each point over whole baseband
+  periods of a 1 us record. It prints irr_min_db and the point where it falls, and leaves band.dat
+  and level.dat (gain against baseband level) in its run folder for the datasheet.
+
+vn_fold_nv is an estimate: the transconductors' input-referred noise density at 10 MHz,
+including the 200 ohm sources, times the transistors' conversion gain. Noise that the LO's odd
+harmonics fold down is not in it.

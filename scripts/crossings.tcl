@@ -131,10 +131,12 @@ foreach job $all {
             if {[regexp "^$bench $corner " $line]} {
                 lappend rows $line
                 incr kept
-            } elseif {[regexp {^row (\w+), (met|missed|MISSED|failed|FAILED)?} $line -> row]} {
+            } elseif {[regexp {^row (\w+), (met|measured|missed|MISSED|failed|FAILED)?} $line -> row verdict]} {
                 if {$row ni $typical_rows} {
                     lappend rows "  $line"
-                    if {![string match "row *, met *" $line]} {
+
+                    # A row without a limit is only measured
+                    if {$verdict ni {met measured}} {
                         lappend misses "$where: $line"
                     }
                 }

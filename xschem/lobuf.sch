@@ -93,24 +93,24 @@ C {lab_pin.sym} 170 400 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {12 units A, 0.6 mA} 210 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 700 0 0 0 {name=RL1
 W=1
-L=3.6
+L=3.55
 model=res_generic_nd
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 700 -30 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 30 0 0 {name=l20 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 680 0 0 0 {name=l21 sig_type=std_logic lab=vss}
-T {430 ohm at tt, output pole 5.0 GHz at ss_hot} 730 40 0 0 0.2 0.2 {}
+T {419 ohm at tt, output pole 5.1 GHz at ss_hot} 730 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 1000 0 0 0 {name=RL2
 W=1
-L=3.6
+L=3.55
 model=res_generic_nd
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1000 30 0 0 {name=l23 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 980 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {430 ohm, 0.225 V drop at ss_cold, LP swing at ff_hot} 1030 40 0 0 0.2 0.2 {}
+T {419 ohm, 0.222 V drop at ss_cold, 0.248 V at ff_rc_high} 1030 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 200 0 0 {name=ML1
 W=8
 L=0.15

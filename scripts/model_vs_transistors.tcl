@@ -1,0 +1,162 @@
+#!/usr/bin/env tclsh
+# Model against transistors at the band edges
+
+source [file join [file dirname [file normalize [info script]]] model.tcl]
+source [file join $model::here review.tcl]
+
+set folder build/review/model_vs_transistors
+set edges {{2.4e9 20e6} {2.4835e9 20e6}}
+set peak_los {2.40e9 2.44e9 2.48e9 2.52e9}
+set workers 4
+
+# One corner: block runs, the model and the transistors at both band edges, HG
+proc corner_job {corner} {
+    global folder edges
+    set ctx [model::standalone $corner 1 $folder/$corner]
+    set params [model::Fit [model::Blocks $ctx $model::flo_nominal] $model::flo_nominal]
+    model::Save $ctx $params
+    set points [lmap edge $edges {list {*}$edge $model::abb}]
+    set rows {}
+    foreach point $points model [model::Simulate $ctx $params $points 215e-9] {
+        lassign $point flo fbb
+        set sub [dict replace $ctx dir [file normalize $folder/$corner/edge_$flo]]
+        file mkdir [dict get $sub dir]
+        set transistors [model::Transistors $sub $flo $fbb]
+        lappend rows [list $flo $fbb [lindex $model 3] [dict get $transistors irr_db] \
+                          [lindex $model 4] [dict get $transistors gain_db]]
+    }
+    model::Table $folder/$corner/edges.dat {flo fbb irr_model irr_tr gain_model gain_tr} $rows
+}
+
+# One LO frequency at tt for the whole mixer's gain peak
+proc peak_job {flo} {
+    global folder
+    set ctx [model::standalone tt 1 $folder/peak_$flo]
+    model::Transistors $ctx $flo 10e6
+}
+
+# Run every job as its own process, a fixed number at a time
+proc run_jobs {jobs} {
+    global workers argv0
+    set pending $jobs
+    set running {}
+    set results {}
+    while {[llength $pending] || [dict size $running]} {
+        while {[llength $pending] && [dict size $running] < $workers} {
+            set job [lindex $pending 0]
+            set pending [lrange $pending 1 end]
+            set channel [open "|[list [info nameofexecutable] $argv0 {*}$job] 2>@1" r]
+            fconfigure $channel -blocking 1
+            dict set running $channel $job
+            puts "model_vs_transistors: started $job"
+        }
+        set channel [lindex [dict keys $running] 0]
+        set output [read $channel]
+        set job [dict get $running $channel]
+        dict unset running $channel
+        if {[catch {close $channel} message]} {
+            error "job $job failed:\n$output$message"
+        }
+        dict set results $job $output
+        puts "model_vs_transistors: finished $job"
+    }
+    return $results
+}
+
+proc value {output name} {
+    if {![regexp -line "^$name (\\S+)\$" $output -> value]} {
+        error "no $name in:\n$output"
+    }
+    return $value
+}
+
+# Value of a name in a model.params file
+proc parameter {path name} {
+    foreach line [split [measure::read_text $path] \n] {
+        if {[lindex $line 0] eq $name} {
+            return [lindex $line 1]
+        }
+    }
+    error "$path holds no $name"
+}
+
+# Gain of a finished peak run, measured again from its record
+proc peak_gain {flo} {
+    global folder
+    set output [exec [info nameofexecutable] [file join $model::here ssb.tcl] --flo $flo --fbb 10e6 \
+                    --dir $folder/peak_$flo/ssb]
+    return [value [string map {" = " " "} $output] gain_db]
+}
+
+# Write the table from the finished runs
+proc write_table {result} {
+    global folder peak_los corners
+    set gains [lmap flo $peak_los {peak_gain $flo}]
+
+    # Gain peak of the whole mixer from a parabola through the highest three points
+    set best 1
+    for {set k 1} {$k < [llength $gains] - 1} {incr k} {
+        if {[lindex $gains $k] > [lindex $gains $best]} {
+            set best $k
+        }
+    }
+    lassign [lrange $peak_los $best-1 $best+1] fa fb fc
+    lassign [lrange $gains $best-1 $best+1] ga gb gc
+    set peak [expr {$fb - 0.5 * (($fb - $fa) ** 2 * ($gb - $gc) - ($fb - $fc) ** 2 * ($gb - $ga)) /
+                    (($fb - $fa) * ($gb - $gc) - ($fb - $fc) * ($gb - $ga))}]
+    set f0 [parameter $folder/tt/model.params _f0]
+    set shift [expr {100.0 * ($f0 - $peak) / $peak}]
+
+    set fh [open $result w]
+    puts $fh "Model against transistors at the band edges, HG, fBB = 20 MHz"
+    puts $fh "(make model-vs-transistors: scripts/model_vs_transistors.tcl; model parameters from block"
+    puts $fh "runs at 2.44 GHz and each corner, transistors are the whole mixer with the extracted core)"
+    puts $fh ""
+    puts $fh [format "%-8s %8s %10s %8s %11s %8s %9s" corner flo_ghz irr_model irr_tr gain_model gain_tr gain_err]
+    foreach corner [dict keys $corners] {
+        set table [measure::read_table $folder/$corner/edges.dat {flo irr_model irr_tr gain_model gain_tr}]
+        foreach flo [measure::column $table flo] irr_model [measure::column $table irr_model] \
+            irr_tr [measure::column $table irr_tr] gain_model [measure::column $table gain_model] \
+            gain_tr [measure::column $table gain_tr] {
+            puts $fh [format "%-8s %8.4f %10.2f %8.2f %11.2f %8.2f %9.2f" $corner [expr {$flo / 1e9}] \
+                          $irr_model $irr_tr $gain_model $gain_tr [expr {$gain_model - $gain_tr}]]
+        }
+    }
+    puts $fh ""
+    puts $fh "Tank block against the whole mixer's gain peak at tt (design review F1), fBB = 10 MHz"
+    foreach flo $peak_los gain $gains {
+        puts $fh [format "  ssb gain at %.2f GHz: %6.2f dB" [expr {$flo / 1e9}] $gain]
+    }
+    puts $fh [format "  gain peak %.4f GHz (parabola through the highest three), tank block f0 %.4f GHz" \
+                  [expr {$peak / 1e9}] [expr {$f0 / 1e9}]]
+    puts $fh [format "  f0 less the peak: %+.2f %% (%s the 1 %% target)" $shift \
+                  [expr {abs($shift) <= 1 ? "within" : "OUTSIDE"}]]
+    close $fh
+    puts "model_vs_transistors: wrote $result"
+}
+
+measure::run {
+    switch -- [lindex $argv 0] {
+        corner {
+            corner_job [lindex $argv 1]
+        }
+        peak {
+            peak_job [lindex $argv 1]
+        }
+        table {
+            write_table [review::result [lrange $argv 1 end]]
+        }
+        default {
+            set result [review::result $argv]
+            set jobs {}
+            foreach corner [dict keys $corners] {
+                lappend jobs [list corner $corner]
+            }
+            foreach flo $peak_los {
+                lappend jobs [list peak $flo]
+            }
+            run_jobs $jobs
+            write_table $result
+        }
+    }
+}
