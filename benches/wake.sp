@@ -22,9 +22,10 @@ Rhg hg_src hg 1k
 set wr_singlescale
 set wr_vecnames
 
-* Wake from EN
+* Wake from EN. Only the wanted tone's envelope is read, so steps up to 10 ps, about 40 a
+* period of the wanted tone, are enough.
 save v(rf_p) v(rf_n)
-tran 5p 620n 0 6.4p
+tran 5p 620n 0 10p
 let vout = v(rf_p) - v(rf_n)
 wrdata wake.dat vout
 
@@ -32,7 +33,7 @@ wrdata wake.dat vout
 alterparam run=2
 reset
 save v(rf_p) v(rf_n)
-tran 5p 420n 0 6.4p
+tran 5p 420n 0 10p
 let vout = v(rf_p) - v(rf_n)
 wrdata hgstep.dat vout
 
@@ -40,7 +41,7 @@ wrdata hgstep.dat vout
 alterparam run=3
 reset
 save v(rf_p) v(rf_n)
-tran 5p 620n 0 6.4p
+tran 5p 620n 0 10p
 let vout = v(rf_p) - v(rf_n)
 wrdata hglate.dat vout
 .endc

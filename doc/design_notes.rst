@@ -223,3 +223,13 @@ and res high sets the largest load there. The loads are now 1/3.55, 419 ohm at t
 425 ohm, which takes 1.4 % off the LO swing where the least HG drive still had 0.086 V of margin.
 The first try already gave 0.2477 V there (``signoff sim crossings/upmixer.toml lopath --corner
 ff_rc_high --at hg=1``). Every review run and the crossing runs were made again after the change.
+
+CI over its 30-minute aim
+-------------------------
+
+With the model and band benches added, the clean-clone CI run took 30 min 26 s on 8 cores and
+220 minutes of CPU time. The wake bench's eight runs, each with three whole-mixer records of 620,
+420 and 620 ns, took about 41 % of it and ran alone on every core for 11 minutes. The bench reads
+only the wanted tone's envelope, so its records now take steps of up to 10 ps instead of 6.4 ps.
+At tt in HG the wake time moved from 27.66 to 27.67 ns and the run's CPU time fell from 250 to
+180 s (the first record alone, run with ``scripts/runspice.tcl`` on the extracted core).
