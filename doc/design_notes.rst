@@ -229,7 +229,8 @@ CI over its 30-minute aim
 
 With the model and band benches added, the clean-clone CI run took 30 min 26 s on 8 cores and
 220 minutes of CPU time. The wake bench's eight runs, each with three whole-mixer records of 620,
-420 and 620 ns, took about 41 % of it and ran alone on every core for 11 minutes. The bench reads
+420 and 620 ns, took about 41 % of it and held every core by themselves for about 9 minutes. The bench reads
 only the wanted tone's envelope, so its records now take steps of up to 10 ps instead of 6.4 ps.
 At tt in HG the wake time moved from 27.66 to 27.67 ns and the run's CPU time fell from 250 to
-180 s (the first record alone, run with ``scripts/runspice.tcl`` on the extracted core).
+180 s (the first record alone, run with ``scripts/runspice.tcl`` on the extracted core). The
+next clean-clone run took 26 min 40 s and 191 minutes of CPU time.

@@ -138,3 +138,88 @@ benches.
 vn_fold_nv is an estimate: the transconductors' input-referred noise density at 10 MHz,
 including the 200 ohm sources, times the transistors' conversion gain. Noise that the LO's odd
 harmonics fold down is not in it.
+
+Results
+-------
+
+The model bench in the clean-clone CI run (``signoff run signoff/upmixer.toml``, model; every
+transistor figure is the whole mixer with the extracted core) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - Model gain (dB)
+     - Transistor gain (dB)
+     - gain_err_db
+     - Model IRR (dB)
+     - Transistor IRR (dB)
+     - Tank f0 (GHz)
+   * - tt, HG
+     - -1.94
+     - -1.92
+     - -0.020
+     - 66.66
+     - 68.29
+     - 2.470
+   * - tt, LP
+     - -7.33
+     - -7.47
+     - 0.138
+     - 68.16
+     - 69.33
+     - 2.465
+   * - ss_cold, HG
+     - -2.73
+     - -2.71
+     - -0.024
+     - 55.60
+     - 54.88
+     - 2.334
+   * - ss_cold, LP
+     - -7.65
+     - -7.82
+     - 0.164
+     - 41.86
+     - 42.13
+     - 2.329
+   * - ss_hot, HG
+     - -4.27
+     - -4.25
+     - -0.023
+     - 40.37
+     - 40.61
+     - 2.332
+   * - ss_hot, LP
+     - -9.71
+     - -9.81
+     - 0.093
+     - 40.05
+     - 40.91
+     - 2.329
+   * - ff_hot, HG
+     - -3.49
+     - -3.49
+     - 0.004
+     - 36.69
+     - 36.51
+     - 2.622
+   * - ff_hot, LP
+     - -9.28
+     - -9.39
+     - 0.104
+     - 44.48
+     - 44.83
+     - 2.617
+
+The band bench's least image rejection is 56.35 dB at tt, 52.42 dB at ss_cold and 39.11 dB at
+ss_hot (all at 2.4835 GHz and 20 MHz), and 35.60 dB at ff_hot (2.400 GHz and 1 MHz). At the band
+edges with 20 MHz baseband, ``make model-vs-transistors`` finds the model within 0.22 dB of the
+transistors' gain everywhere, and within 0.9 dB of their image rejection at ss_hot and ff_hot,
+where it is lowest (doc/results/model_vs_transistors.txt). Where the image lies 50 to 60 dB
+down, at tt and ss_cold, the model differs by up to 4.7 dB, because it has no baseband phase
+error between I and Q. The same run puts the tank block's resonance at tt 0.70 % below the whole
+mixer's gain peak, inside the 1 % of design review F1.
+
+Run alone, one model bench run takes about 110 s of CPU time, most of it the transistor ssb run
+(about 70 s) and the block runs' transient (about 30 s). One band bench run takes about 55 s.

@@ -9,6 +9,11 @@ namespace eval datasheet {
     variable edges doc/results/model_vs_transistors.txt
     variable command "signoff run signoff/upmixer.toml"
 
+    # Rows whose figure does not come from their bench's usual source
+    variable row_sources {
+        output_noise_folded "estimate from a block run and the whole mixer, iqcore extracted"
+    }
+
     # Bench conditions of the ssb and wake decks
     variable flo 2.44e9
     variable fbb 10e6
@@ -472,7 +477,7 @@ proc datasheet::edge_points {path corner} {
     set header 0
     foreach line [split [measure::read_text $path] \n] {
         set words [regexp -all -inline {\S+} $line]
-        if {[lrange $words 0 3] eq {corner flo_hz irr_model irr_tr}} {
+        if {[lrange $words 0 3] eq {corner flo_ghz irr_model irr_tr}} {
             set header 1
             continue
         }
@@ -483,11 +488,11 @@ proc datasheet::edge_points {path corner} {
             break
         }
         if {[lindex $words 0] eq $corner} {
-            lappend points [list [lindex $words 1] [lindex $words 3]]
+            lappend points [list [expr {[lindex $words 1] * 1e9}] [lindex $words 3]]
         }
     }
     if {!$header} {
-        error "$path: no table with corner, flo_hz, irr_model and irr_tr"
+        error "$path: no table with corner, flo_ghz, irr_model and irr_tr"
     }
     return $points
 }
@@ -651,6 +656,7 @@ proc datasheet::TableRow {cells} {
 
 proc datasheet::write_characteristics {path rules entries values_path} {
     variable command
+    variable row_sources
     set rows [dict get $rules rows]
 
     # Keep the order of the values file
@@ -679,8 +685,13 @@ proc datasheet::write_characteristics {path rules entries values_path} {
         }
         lassign [characteristic $row $group] min typical max
         set bench [dict get $row bench]
+        if {[dict exists $row_sources $name]} {
+            set source [dict get $row_sources $name]
+        } else {
+            set source [source_of $rules $bench]
+        }
         lappend lines {*}[TableRow [list "``$name``" [dict get $row about] $min $typical $max [lindex $units 0] \
-                                        [limit_text $row] [source_of $rules $bench] "``$command``, $bench"]]
+                                        [limit_text $row] $source "``$command``, $bench"]]
     }
     set fh [open $path w]
     puts $fh [join $lines \n]

@@ -620,7 +620,14 @@ proc model::Worst {rows column} {
 proc model::Table {path names rows} {
     set lines [list [join $names]]
     foreach row $rows {
-        lappend lines [join [lmap value $row {expr {[string is double -strict $value] ? [format %.8g $value] : $value}}]]
+        set words {}
+        foreach value $row {
+            if {[string is double -strict $value]} {
+                set value [format %.8g $value]
+            }
+            lappend words $value
+        }
+        lappend lines [join $words]
     }
     Write $path "[join $lines \n]\n"
 }

@@ -82,12 +82,17 @@ test "datasheet: band-edge transistor points of one corner" {
     set path [file join $work edges.txt]
     set fh [open $path w]
     puts $fh "Model against transistors at the band edges, HG, fBB = 20 MHz\n"
-    puts $fh "corner   flo_hz     irr_model    irr_tr gain_model   gain_tr  gain_err"
-    puts $fh "tt       2.4e9          57.92     62.62      -2.04     -2.14      0.10"
-    puts $fh "ff_hot   2.4e9          35.96     36.26      -3.83     -3.94      0.11"
-    puts $fh "ff_hot   2.4835e9       37.49     36.72      -3.04     -2.72     -0.32"
+    puts $fh "corner    flo_ghz  irr_model   irr_tr  gain_model  gain_tr  gain_err"
+    puts $fh "tt         2.4000      57.92    62.62       -2.04    -2.14      0.10"
+    puts $fh "ff_hot     2.4000      35.96    36.26       -3.83    -3.94      0.11"
+    puts $fh "ff_hot     2.4835      37.49    36.72       -3.04    -2.72     -0.32"
     close $fh
-    expect_equal [datasheet::edge_points $path ff_hot] {{2.4e9 36.26} {2.4835e9 36.72}} "points"
+    set points [datasheet::edge_points $path ff_hot]
+    expect_equal [llength $points] 2 "count"
+    expect_near [lindex $points 0 0] 2.4e9 1 "first LO"
+    expect_near [lindex $points 0 1] 36.26 1e-9 "first rejection"
+    expect_near [lindex $points 1 0] 2.4835e9 1 "second LO"
+    expect_near [lindex $points 1 1] 36.72 1e-9 "second rejection"
 }
 
 # Write a values file under a spec folder of its own

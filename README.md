@@ -7,7 +7,9 @@ drives the upper sideband differentially into 300 fF per side. Two double-balanc
 cells sum their currents into one shared tank, so image rejection of at least 30 dB is reached
 at every corner without trim. The mixer wakes from power-down in under 500 ns, and two static
 pins select enable (EN) and the high-gain or low-power range (HG). Both Gilbert cells with their
-tail mirrors are drawn in Magic as one common-centroid core.
+tail mirrors are drawn in Magic as one common-centroid core. A Verilog-A model, fitted to block
+runs at each corner, carries image rejection across the band, and doc/datasheet.rst is the
+user's datasheet.
 
 ```
  LOP ─┐   ┌──────────────────┐ li± ┌────────┐ loi± ┌──────────────────────┐
@@ -30,30 +32,33 @@ means this mixed netlist. Results are the worst over the corners that each row n
 
 | Figure | Limit | Result | Corner | Source | Run, bench |
 |---|---|---|---|---|---|
-| Image rejection, HG, every corner | at least 30 dB | 36.45 dB | ff_hot | extracted core | signoff/iqcore.toml and signoff/upmixer.toml, ssb |
-| Image rejection at tt, both ranges | at least 30 dB | 68.07 dB | tt, HG | extracted core | signoff/upmixer.toml, ssb |
-| Image rejection, both ranges, every corner | at least 30 dB | 36.45 dB | ff_hot, HG | extracted core | signoff/upmixer.toml, ssb |
-| Carrier suppression, worst of 20 seeds | at least 20 dBc | 28.76 dBc | tt, HG, seed 11 | extracted core | signoff/upmixer.toml, ssb |
-| Image rejection, worst of the same 20 seeds | reported | 43.19 dB | tt, LP, seed 4 | extracted core | signoff/upmixer.toml, ssb |
-| Conversion gain, worst of the same 20 seeds | reported | -2.07 dB (HG), -7.74 dB (LP) | tt, seed 9 | extracted core | signoff/upmixer.toml, ssb |
-| Conversion gain, HG | at least -6 dB | -4.23 dB | ss_hot | extracted core | signoff/upmixer.toml, ssb |
-| Conversion gain, LP | at least -12 dB | -9.78 dB | ss_hot | extracted core | signoff/upmixer.toml, ssb |
-| Gain at 30 mV less gain at 150 mV, HG | within 1 dB | 0.088 dB | ff_hot | extracted core | signoff/upmixer.toml, compress |
-| Wake-up to within 1 dB of final amplitude | at most 500 ns (stretch 200 ns) | 32.3 ns | ss_hot, HG | extracted core | signoff/upmixer.toml, wake |
+| Image rejection, HG, every corner | at least 30 dB | 36.51 dB | ff_hot | extracted core | signoff/iqcore.toml and signoff/upmixer.toml, ssb |
+| Image rejection at tt, both ranges | at least 30 dB | 68.29 dB | tt, HG | extracted core | signoff/upmixer.toml, ssb |
+| Image rejection, both ranges, every corner | at least 30 dB | 36.51 dB | ff_hot, HG | extracted core | signoff/upmixer.toml, ssb |
+| Image rejection over 1 to 20 MHz and 2.400 to 2.4835 GHz, HG | at least 30 dB | 35.60 dB (2.400 GHz, 1 MHz) | ff_hot | model | signoff/upmixer.toml, band |
+| Model gain less transistor gain | within 0.5 dB | -0.024 to 0.164 dB | ss_cold, LP | model and extracted core | signoff/upmixer.toml, model |
+| Carrier suppression, worst of 20 seeds | at least 20 dBc | 28.78 dBc | tt, HG, seed 11 | extracted core | signoff/upmixer.toml, ssb |
+| Conversion gain, HG | at least -6 dB | -4.25 dB | ss_hot | extracted core | signoff/upmixer.toml, ssb |
+| Conversion gain, LP | at least -12 dB | -9.81 dB | ss_hot | extracted core | signoff/upmixer.toml, ssb |
+| Gain at 30 mV less gain at 150 mV, HG | within 1 dB | 0.089 dB | ff_hot | extracted core | signoff/upmixer.toml, compress |
+| Wake-up to within 1 dB of final amplitude | at most 500 ns (stretch 200 ns) | 32.4 ns | ss_hot, HG | extracted core | signoff/upmixer.toml, wake |
 | Supply current, HG | at most 14 mA | 10.11 mA | tt | extracted core | signoff/upmixer.toml, ssb |
 | Supply current, LP | at most 6 mA | 5.04 mA | tt | extracted core | signoff/upmixer.toml, ssb |
 | Power-down current | at most 5 uA | 0.019 uA | ff_hot | extracted core | signoff/upmixer.toml, pd |
-| Output noise at 2.45 GHz, estimate from .noise | reported | 5.39 nV/rtHz | ss_hot | extracted core | signoff/upmixer.toml, noise |
+| Counter-IM3 (fLO - 3fBB) below the wanted sideband | reported | 41.3 dBc | ss_cold, LP | extracted core | signoff/upmixer.toml, ssb |
+| 3fLO - fBB below the wanted sideband | reported | 32.9 dBc | ff_hot, HG | extracted core | signoff/upmixer.toml, ssb |
+| Output noise at 2.45 GHz, estimate from .noise at the LO crossing | reported | 5.39 nV/rtHz | ss_hot | extracted core | signoff/upmixer.toml, noise |
+| Output noise, transconductor noise folded by the conversion gain, estimate | reported | 8.18 nV/rtHz | tt, HG | block run and extracted core | signoff/upmixer.toml, model |
 | Core area (iqcore.area_um2) | | 5026 um2 (43.0 x 116.8 um) | | layout | signoff/iqcore.toml |
 | Core wiring capacitance (iqcore.wiring_fF) | | 884 fF | | extracted core | signoff/iqcore.toml |
-| Model gain against transistors | within 0.5 dB | not built | | | |
-| Image rejection over the band, from the model | at least 30 dB | not built | | | |
 
-At tt the HG gain is -1.90 dB. With the core extracted, one ssb run at tt in HG takes about 70 s
-of CPU time (`signoff sim signoff/iqcore.toml ssb --corner tt`), four to five times the
-schematic's. The whole CI run on a clean clone, with the 20
-mismatch seeds in both ranges and both planted faults, took 174 minutes of CPU time and 24 min
-41 s on 8 cores, apt included (194 minutes and 27 min 48 s in the run before).
+At tt the HG gain is -1.92 dB. Both configurations end in SIGNOFF PASS, and all three planted
+faults are caught: one CR-branch capacitor of qgen at twice its area (function_tt), the Q cell's
+degeneration resistor drawn short in the layout (function_tt), and lobuf's limiter loads left at
+the geometry of the poly loads they replaced (irr_band, 27.2 dB at ss_hot). With the core
+extracted, one ssb run at tt in HG takes about 70 s of CPU time, four to five times the
+schematic's. The whole CI run on a clean clone, with the 20 mismatch seeds in both ranges and the
+three faults, took 191 minutes of CPU time and 26 min 40 s on 8 cores, apt included.
 
 ## Drawn core
 
@@ -81,11 +86,27 @@ extracted wiring capacitance, from `make core-nets` (doc/results/core_nets.txt),
 
 Gate and junction capacitance come from the device models, and they are equal by construction.
 
+## Behavioural model
+
+model/upmixer.va is a continuous-time Verilog-A model of the whole mixer with the mixer's own
+pins, compiled by OpenVAF (`make model`). Its LO path (input admittance, RC-CR, the lobuf's
+law), each transconductor's law, the switching efficiency, the I/Q error of qgen, lobufs and
+drawn core together, the loaded tank and the followers all come from block runs that the
+`model` and `band` benches make on the run's own netlist at the run's corner
+(doc/model.rst). The model bench compares its gain with the whole mixer as transistors, and the
+band bench sweeps it over 1 to 20 MHz and three LO frequencies. `make model-vs-transistors`
+compares both at the band edges (doc/results/model_vs_transistors.txt), where the model's image
+rejection is within 0.9 dB of the transistors' at ss_hot and ff_hot and its gain within 0.22 dB.
+
+The IP has no synthesisable logic: EN and HG are decoded by transistor gates in the bias block,
+so no logic bench and no OpenROAD flow apply.
+
 ## Getting started
 
-You need the SKY130 PDK (sky130A under `$PDK_ROOT`), xschem, ngspice, Magic, tclsh 8.6, GNU make
-and `signoff`, the project's sign-off command. `make layout-png` also needs KLayout's Python
-module under `$PYTHON_EXE`. On a fresh machine:
+You need the SKY130 PDK (sky130A under `$PDK_ROOT`), xschem, ngspice, OpenVAF, Magic, tclsh
+8.6, GNU make and `signoff`, the project's sign-off command. `make layout-png` also needs
+KLayout's Python module under `$PYTHON_EXE`, and `make datasheet` needs gnuplot (Debian's
+gnuplot-nox). On a fresh machine:
 
 ```
 make          # netlist every schematic and run the ssb bench at tt in both ranges
@@ -95,6 +116,8 @@ make check    # what CI runs: netlists and layout from source, the tests, then s
 xschem needs a `$HOME/.xschem` folder, which the Makefile creates. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, which `make check` prints first.
+`make datasheet` redraws the datasheet's plots and its table of characteristics
+(doc/datasheet/) from the last `signoff run signoff/upmixer.toml`.
 
 ## Pins
 
@@ -116,14 +139,15 @@ With I = cos and Q = sin at the baseband pins, the wanted output lies at fLO + f
 |---|---|
 | xschem/ | one schematic and symbol for each block, and the top level upmixer |
 | layout/ | the Magic script that draws iqcore |
-| benches/ | the sign-off benches (ssb, compress, wake, pd, noise) and the stimulus they share |
+| model/ | the Verilog-A model of the whole mixer |
+| benches/ | the sign-off decks (ssb, compress, wake, pd, noise) and the stimulus they share |
 | benches/blocks/ | block testbenches of the LO path and the bias block |
 | benches/review/ | the LO drive and headroom benches of the design review runs |
-| scripts/ | measurement scripts read by the benches, the review, crossing and run scripts, and the layout picture |
+| scripts/ | measurement scripts read by the benches, the model's block runs and its two command benches, the review, crossing, run and datasheet scripts, and the layout picture |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, which CI does not run |
 | tests/ | tests of the measurement scripts, their inputs, and the planted faults |
-| doc/ | design review, design notes, the model's description, the layout picture and the review results |
+| doc/ | the datasheet with its plots, design review, design notes, the model's description, the layout picture and the review results |
 
 ## Design review runs
 
@@ -132,6 +156,8 @@ With I = cos and Q = sin at the baseband pins, the wanted output lies at fLO + f
 on the whole mixer (`review-tank`) and image rejection at the LO band edges with 20 MHz baseband
 (`review-band-edge`) run with the core extracted. A switch threshold shift against carrier
 (`review-switch-offset`) and the Gm and tail headroom at 150 mV (`review-headroom`) probe
-devices by name, so they run on the schematic core. `make crossings` runs the mixer benches and
+devices by name, so they run on the schematic core. `make model-vs-transistors` runs the model
+and the transistors at the band edges at every corner, and checks the tank block's resonance
+against the whole mixer's gain peak. `make crossings` runs the mixer benches and
 the block benches at the crossing corners (doc/results/crossings.txt). The table of findings is
 in `doc/design_review.rst`.
