@@ -234,3 +234,21 @@ only the wanted tone's envelope, so its records now take steps of up to 10 ps in
 At tt in HG the wake time moved from 27.66 to 27.67 ns and the run's CPU time fell from 250 to
 180 s (the first record alone, run with ``scripts/runspice.tcl`` on the extracted core). The
 next clean-clone run took 26 min 40 s and 191 minutes of CPU time.
+
+First model runs in ngspice
+---------------------------
+
+Three things stopped the first runs of the model and its block runs (``tclsh
+scripts/model_bench.tcl`` at tt). ngspice 45 knows ``osdi``, not ``pre_osdi``, to load the compiled
+model. OpenVAF makes every Verilog-A parameter a model parameter, so the values on the N instance
+line were refused as unknown and now go on the model card. In the DC deck, ``setplot noise1``
+found no plot, because ngspice numbers a noise run's plots after the plots already made, so the
+noise run now comes right after the operating point.
+
+Crossing table listed stretch rows as misses
+--------------------------------------------
+
+The first ``make crossings`` after the spur rows were added wrote two misses at ss_rc_low, both
+the new rows without a limit, which signoff sim prints as "measured". scripts/crossings.tcl took
+any row line other than "met" as a miss. It now takes "measured" as no miss, and the rerun wrote
+no misses.

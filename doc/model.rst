@@ -221,5 +221,7 @@ down, at tt and ss_cold, the model differs by up to 4.7 dB, because it has no ba
 error between I and Q. The same run puts the tank block's resonance at tt 0.70 % below the whole
 mixer's gain peak, inside the 1 % of design review F1.
 
-Run alone, one model bench run takes about 110 s of CPU time, most of it the transistor ssb run
-(about 70 s) and the block runs' transient (about 30 s). One band bench run takes about 55 s.
+Run alone, one model bench run took 107 s of CPU time (``time tclsh scripts/model_bench.tcl
+--corner ss_hot --hg 0 --dir ...``), most of it the transistor ssb run and the block runs'
+transient, and one band bench run took 53 s (``time tclsh scripts/band_bench.tcl --corner ff_hot
+--dir ...``).

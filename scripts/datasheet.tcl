@@ -30,31 +30,12 @@ source [file join $datasheet::here measure.tcl]
 
 # Configuration files
 
-# Cut a comment off a line, leaving any # inside a string
-proc datasheet::StripComment {line} {
+# Index and character of each character outside strings
+proc datasheet::Unquoted {text} {
+    set pairs {}
     set quoted 0
     set escaped 0
     set index 0
-    foreach char [split $line ""] {
-        if {$escaped} {
-            set escaped 0
-        } elseif {$quoted && $char eq "\\"} {
-            set escaped 1
-        } elseif {$char eq "\""} {
-            set quoted [expr {!$quoted}]
-        } elseif {!$quoted && $char eq "#"} {
-            return [string range $line 0 $index-1]
-        }
-        incr index
-    }
-    return $line
-}
-
-# Count open brackets outside strings
-proc datasheet::Depth {text} {
-    set depth 0
-    set quoted 0
-    set escaped 0
     foreach char [split $text ""] {
         if {$escaped} {
             set escaped 0
@@ -62,9 +43,31 @@ proc datasheet::Depth {text} {
             set escaped 1
         } elseif {$char eq "\""} {
             set quoted [expr {!$quoted}]
-        } elseif {!$quoted && $char in {[ \{}} {
+        } elseif {!$quoted} {
+            lappend pairs $index $char
+        }
+        incr index
+    }
+    return $pairs
+}
+
+# Cut a comment off a line, leaving any # inside a string
+proc datasheet::StripComment {line} {
+    foreach {index char} [Unquoted $line] {
+        if {$char eq "#"} {
+            return [string range $line 0 $index-1]
+        }
+    }
+    return $line
+}
+
+# Count open brackets outside strings
+proc datasheet::Depth {text} {
+    set depth 0
+    foreach {index char} [Unquoted $text] {
+        if {$char in {[ \{}} {
             incr depth
-        } elseif {!$quoted && $char in {] \}}} {
+        } elseif {$char in {] \}}} {
             incr depth -1
         }
     }

@@ -14,6 +14,7 @@ namespace eval model {
 source [file join $model::here measure.tcl]
 source [file join $model::here modelfit.tcl]
 source [file join $model::here corners.tcl]
+source [file join $model::here review.tcl]
 
 # Run context
 
@@ -48,9 +49,6 @@ proc model::from_signoff {hg} {
 # Outside signoff, the corner's header is written here and the extracted core
 # takes the place of its schematic
 proc model::standalone {corner hg dir} {
-    variable root
-    variable here
-    source [file join $here review.tcl]
     file mkdir $dir
     set dir [file normalize $dir]
     set netlist [review::netlist extracted]
@@ -332,7 +330,6 @@ proc model::Rising {xs ys} {
 # Fit every model parameter from the block runs
 proc model::Fit {runs flo} {
     variable pi
-    variable abb
     set w [expr {2 * $pi * $flo}]
     set ac [dict get $runs ac]
 
@@ -352,7 +349,7 @@ proc model::Fit {runs flo} {
     set lobuf [dict get $runs lobuf]
     set limiter [fit::limiter [measure::column $lobuf vin] [Rising [measure::column $lobuf vin] [measure::column $lobuf vout]]]
 
-    # Transconductors, current taken as drawn by the core
+    # Transconductors
     foreach channel {i q} {
         set sweep [dict get $runs gm_$channel]
         set vin [measure::column $sweep vin]
@@ -428,7 +425,6 @@ proc model::Card {params} {
 # The ssb bench's conditions around one or more model instances, each with its own
 # LO, baseband and loads. Points are lists of {flo fbb abb}.
 proc model::ModelDeck {ctx params points stop} {
-    variable root
     set lines [list "upmixer behavioural model" [Card $params] \
                    "Vdd vdd 0 [Vdd $ctx]" "Ven en 0 [Vdd $ctx]" "Vhg hg 0 [expr {[dict get $ctx hg] * [Vdd $ctx]}]"]
     set outputs {}
@@ -536,13 +532,7 @@ proc model::Transistors {ctx flo fbb} {
     Spiceinit $dir
     Write $dir/ssb.sp $deck
     Run $sub ssb.sp
-    set figures {}
-    set output [exec tclsh [file join $root scripts/ssb.tcl] --flo $flo --fbb $fbb --dir $dir]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
+    set figures [review::figures ssb.tcl --flo $flo --fbb $fbb --dir $dir]
     foreach name {irr_db gain_db} {
         if {![dict exists $figures $name]} {
             error "scripts/ssb.tcl printed no $name"

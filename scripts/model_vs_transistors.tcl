@@ -2,7 +2,6 @@
 # Model against transistors at the band edges
 
 source [file join [file dirname [file normalize [info script]]] model.tcl]
-source [file join $model::here review.tcl]
 
 set folder build/review/model_vs_transistors
 set edges {{2.4e9 20e6} {2.4835e9 20e6}}
@@ -63,13 +62,6 @@ proc run_jobs {jobs} {
     return $results
 }
 
-proc value {output name} {
-    if {![regexp -line "^$name (\\S+)\$" $output -> value]} {
-        error "no $name in:\n$output"
-    }
-    return $value
-}
-
 # Value of a name in a model.params file
 proc parameter {path name} {
     foreach line [split [measure::read_text $path] \n] {
@@ -83,9 +75,7 @@ proc parameter {path name} {
 # Gain of a finished peak run, measured again from its record
 proc peak_gain {flo} {
     global folder
-    set output [exec [info nameofexecutable] [file join $model::here ssb.tcl] --flo $flo --fbb 10e6 \
-                    --dir $folder/peak_$flo/ssb]
-    return [value [string map {" = " " "} $output] gain_db]
+    return [dict get [review::figures ssb.tcl --flo $flo --fbb 10e6 --dir $folder/peak_$flo/ssb] gain_db]
 }
 
 # Write the table from the finished runs
