@@ -58,8 +58,8 @@ degeneration resistor drawn short in the layout (function_tt), and lobuf's limit
 the geometry of the poly loads they replaced (irr_band, 27.2 dB at ss_hot). With the core
 extracted, one ssb run at tt in HG takes about 70 s of CPU time, four to five times the
 schematic's. The whole CI run on a clean clone, with the 20 mismatch seeds in both ranges and the
-three faults, took 163 minutes of CPU time and 23 min 16 s on 8 cores, apt included (191 minutes
-and 26 min 40 s in the run before, which gave the same values).
+three faults, took 183 minutes of CPU time and 25 min 41 s on 8 cores, apt included. Two earlier
+runs that gave the same values took 163 and 191 minutes and 23 min 16 s and 26 min 40 s.
 
 ## Drawn core
 
