@@ -16,8 +16,9 @@ set wr_singlescale
 set wr_vecnames
 save v(rf_p) v(rf_n) v(bbi_p) v(bbi_n) i(vdd)
 
-* Settle for one baseband period, then record one more
-tran 5p 200n 0 6.4p
+* Settle for 85 ns, then record one baseband period. The bias lines settle with about
+* 18 ns after the LO starts, and by 85 ns no figure is 0.03 dB from a 100 ns settle.
+tran 5p 185n 0 6.4p
 let vout = v(rf_p) - v(rf_n)
 let vin = v(bbi_p) - v(bbi_n)
 let idd = -i(vdd)

@@ -23,9 +23,10 @@ set wr_singlescale
 set wr_vecnames
 
 * Wake from EN. Only the wanted tone's envelope is read, so steps up to 10 ps, about 40 a
-* period of the wanted tone, are enough.
+* period of the wanted tone, are enough. Every event settles within 110 ns of EN, so 280 ns
+* leaves a whole baseband period of final amplitude after it.
 save v(rf_p) v(rf_n)
-tran 5p 620n 0 10p
+tran 5p 280n 0 10p
 let vout = v(rf_p) - v(rf_n)
 wrdata wake.dat vout
 
@@ -33,7 +34,7 @@ wrdata wake.dat vout
 alterparam run=2
 reset
 save v(rf_p) v(rf_n)
-tran 5p 420n 0 10p
+tran 5p 280n 0 10p
 let vout = v(rf_p) - v(rf_n)
 wrdata hgstep.dat vout
 
@@ -41,7 +42,7 @@ wrdata hgstep.dat vout
 alterparam run=3
 reset
 save v(rf_p) v(rf_n)
-tran 5p 620n 0 10p
+tran 5p 280n 0 10p
 let vout = v(rf_p) - v(rf_n)
 wrdata hglate.dat vout
 .endc
