@@ -5,9 +5,10 @@ Iref 0 iref 50u
 Rref iref 0 1meg
 Cref iref 0 50f
 
-* LO, cos(wLO t) across lop and lon, 300 mV peak per side through 50 ohm
-Vlop lop_src 0 dc 0.9 sin(0.9 0.3 {flo} 0 0 90)
-Vlon lon_src 0 dc 0.9 sin(0.9 -0.3 {flo} 0 0 90)
+* LO, cos(wLO t) across lop and lon, alo peak per side through 50 ohm
+.param alo=0.3
+Vlop lop_src 0 dc 0.9 sin(0.9 {alo} {flo} 0 0 90)
+Vlon lon_src 0 dc 0.9 sin(0.9 {-alo} {flo} 0 0 90)
 Rlop lop_src lop 50
 Rlon lon_src lon 50
 

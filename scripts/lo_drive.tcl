@@ -37,7 +37,9 @@ measure::run {
     measure::report [list \
         lo_i_v $ampI \
         lo_q_v $ampQ \
+        lo_min_v [expr {min($ampI, $ampQ)}] \
         lo_ratio_db [measure::db $ampQ $ampI] \
+        lo_imbalance_db [expr {abs([measure::db $ampQ $ampI])}] \
         lo_phase_deg $lead \
         lo_error_deg [expr {$lead - 90.0}] \
         lo_cm_v $common]

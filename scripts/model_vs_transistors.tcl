@@ -34,34 +34,6 @@ proc peak_job {flo} {
     model::Transistors $ctx $flo 10e6
 }
 
-# Run every job as its own process, a fixed number at a time
-proc run_jobs {jobs} {
-    global workers argv0
-    set pending $jobs
-    set running {}
-    set results {}
-    while {[llength $pending] || [dict size $running]} {
-        while {[llength $pending] && [dict size $running] < $workers} {
-            set job [lindex $pending 0]
-            set pending [lrange $pending 1 end]
-            set channel [open "|[list [info nameofexecutable] $argv0 {*}$job] 2>@1" r]
-            fconfigure $channel -blocking 1
-            dict set running $channel $job
-            puts "model_vs_transistors: started $job"
-        }
-        set channel [lindex [dict keys $running] 0]
-        set output [read $channel]
-        set job [dict get $running $channel]
-        dict unset running $channel
-        if {[catch {close $channel} message]} {
-            error "job $job failed:\n$output$message"
-        }
-        dict set results $job $output
-        puts "model_vs_transistors: finished $job"
-    }
-    return $results
-}
-
 # Value of a name in a model.params file
 proc parameter {path name} {
     foreach line [split [measure::read_text $path] \n] {
@@ -83,17 +55,8 @@ proc write_table {result} {
     global folder peak_los corners
     set gains [lmap flo $peak_los {peak_gain $flo}]
 
-    # Gain peak of the whole mixer from a parabola through the highest three points
-    set best 1
-    for {set k 1} {$k < [llength $gains] - 1} {incr k} {
-        if {[lindex $gains $k] > [lindex $gains $best]} {
-            set best $k
-        }
-    }
-    lassign [lrange $peak_los $best-1 $best+1] fa fb fc
-    lassign [lrange $gains $best-1 $best+1] ga gb gc
-    set peak [expr {$fb - 0.5 * (($fb - $fa) ** 2 * ($gb - $gc) - ($fb - $fc) ** 2 * ($gb - $ga)) /
-                    (($fb - $fa) * ($gb - $gc) - ($fb - $fc) * ($gb - $ga))}]
+    # Gain peak of the whole mixer against the LO frequency
+    set peak [fit::peak $peak_los $gains]
     set f0 [parameter $folder/tt/model.params _f0]
     set shift [expr {100.0 * ($f0 - $peak) / $peak}]
 
@@ -145,7 +108,7 @@ measure::run {
             foreach flo $peak_los {
                 lappend jobs [list peak $flo]
             }
-            run_jobs $jobs
+            review::jobs $jobs $workers model_vs_transistors
             write_table $result
         }
     }

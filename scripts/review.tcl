@@ -2,8 +2,14 @@
 
 namespace eval review {
     variable here [file dirname [file normalize [info script]]]
+
+    # Blocks with a layout, extracted in the review runs, and those taken with their
+    # fingers merged, as the whole-mixer sign-off takes them
+    variable drawn {qgen lobuf iqcore tank outbuf}
+    variable reduced {lobuf iqcore outbuf}
 }
 source [file join $review::here corners.tcl]
+source [file join $review::here measure.tcl]
 
 # Read a netlist that make wrote
 proc review::Read {path target} {
@@ -16,25 +22,30 @@ proc review::Read {path target} {
     return $text
 }
 
-# Read the top-level netlist, with the extracted core in place of the core's schematic
-# unless the schematic core is asked for
-proc review::netlist {{core extracted}} {
+# Read the top-level netlist, with every drawn block extracted in place of its schematic
+# unless the schematic is asked for
+proc review::netlist {{view extracted}} {
+    variable drawn
+    variable reduced
     set text [Read build/netlist/upmixer.spice netlist]
-    if {$core eq "schematic"} {
+    if {$view eq "schematic"} {
         return $text
     }
-    if {$core ne "extracted"} {
-        error "unknown core view '$core' (known: extracted, schematic)"
+    if {$view ne "extracted"} {
+        error "unknown view '$view' (known: extracted, schematic)"
     }
-    set core [Read build/extracted/iqcore.spice extract]
-    set pattern {(?w)^\.subckt iqcore .*?^\.ends[^\n]*\n}
-    if {[regexp -all $pattern $text] != 1} {
-        error "build/netlist/upmixer.spice does not hold one iqcore subcircuit"
+    foreach block $drawn {
+        set pattern "(?w)^\\.subckt $block .*?^\\.ends\[^\\n\]*\\n"
+        if {[regexp -all $pattern $text] != 1} {
+            error "build/netlist/upmixer.spice does not hold one $block subcircuit"
+        }
+        set path [expr {$block in $reduced ? "build/reduced/$block.spice" : "build/extracted/$block.spice"}]
+        set cell [Read $path [expr {$block in $reduced ? "reduced" : "extract"}]]
+        if {![regexp $pattern "$cell\n" extracted]} {
+            error "$path holds no $block subcircuit"
+        }
+        regsub $pattern $text [string map {\\ \\\\ & \\&} $extracted] text
     }
-    if {![regexp $pattern "$core\n" extracted]} {
-        error "build/extracted/iqcore.spice holds no iqcore subcircuit"
-    }
-    regsub $pattern $text [string map {\\ \\\\ & \\&} $extracted] text
     return $text
 }
 
@@ -96,4 +107,76 @@ proc review::result {arguments} {
     set result [lindex $arguments 0]
     file mkdir [file dirname $result]
     return $result
+}
+
+# Run every job as its own process of the calling script, a fixed number at a time
+proc review::jobs {jobs workers name} {
+    global argv0
+    set pending $jobs
+    set running {}
+    set results {}
+    while {[llength $pending] || [dict size $running]} {
+        while {[llength $pending] && [dict size $running] < $workers} {
+            set job [lindex $pending 0]
+            set pending [lrange $pending 1 end]
+            set channel [open "|[list [info nameofexecutable] $argv0 {*}$job] 2>@1" r]
+            fconfigure $channel -blocking 1
+            dict set running $channel $job
+            puts "$name: started $job"
+        }
+        set channel [lindex [dict keys $running] 0]
+        set output [read $channel]
+        set job [dict get $running $channel]
+        dict unset running $channel
+        if {[catch {close $channel} message]} {
+            error "job $job failed:\n$output$message"
+        }
+        dict set results $job $output
+        puts "$name: finished $job"
+    }
+    return $results
+}
+
+# The wiring resistance in series with each limiter load, as make readings left it
+proc review::load_ohm {} {
+    set path build/readings/lobuf_load_ohm
+    if {![file readable $path]} {
+        error "no $path; run make readings"
+    }
+    set ohms [string trim [Read $path readings]]
+    if {![string is double -strict $ohms] || $ohms < 0} {
+        error "$path holds '$ohms', not a resistance"
+    }
+    return $ohms
+}
+
+# Put a resistor in series with each limiter load of lobuf, at its vdd end
+proc review::load_series {netlist ohms} {
+    set pattern {(?w)^\.subckt lobuf .*?^\.ends[^\n]*\n}
+    if {![regexp $pattern $netlist block]} {
+        error "the netlist holds no lobuf subcircuit"
+    }
+    set lines {}
+    set count 0
+    foreach line [split $block \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set model [lsearch -glob $fields *res_high_po*]
+        if {[string match -nocase x* [lindex $fields 0]] && $model > 0} {
+            set nodes [lrange $fields 1 $model-1]
+            set output [lsearch -inline -regexp $nodes {^out_[pn]$}]
+            set supply [lsearch -exact $nodes vdd]
+            if {$output ne "" && $supply >= 0} {
+                lset fields [expr {$supply + 1}] vdd_$output
+                lappend lines [join $fields] "Rwire_$output vdd vdd_$output $ohms"
+                incr count
+                continue
+            }
+        }
+        lappend lines $line
+    }
+    if {$count != 2} {
+        error "found $count limiter loads on out_p and out_n in lobuf, not 2"
+    }
+    regsub $pattern $netlist [string map {\\ \\\\ & \\&} [join $lines \n]] netlist
+    return $netlist
 }

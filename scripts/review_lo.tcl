@@ -8,48 +8,86 @@ set netlist [review::netlist]
 set rows {}
 set misses {}
 
-# Run every case and check the drive, the phase and the common mode
+# One lodrive run and its figures, with the common-mode drop and the pole from the deck's log
+proc lodrive {folder netlist corner hg flo} {
+    set run [review::run $folder $netlist benches/blocks/lodrive.sp $corner hg=$hg flo=$flo]
+    set figures [review::figures lo_drive.tcl --flo $flo --dir $run]
+    set log [measure::read_text $run/run.log]
+    foreach name {lo_cm_drop_v lo_pole_ghz} {
+        if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
+            error "$run/run.log gives no $name"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Run every case and check the drive, the phase, the common mode and the pole
 foreach corner [dict keys $corners] {
-    set vdd [dict get $corners $corner vdd]
     foreach hg {1 0} {
         foreach flo {2.4e9 2.44e9 2.4835e9} {
             set where "$corner hg=$hg flo=$flo"
             puts "review_lo: $where"
-            set run [review::run build/review/lo_drive/${corner}_hg${hg}_$flo $netlist \
-                         benches/review/lo_drive.sp $corner hg=$hg flo=$flo]
-            set figures [review::figures lo_drive.tcl --flo $flo --dir $run]
-            set drop [expr {$vdd - [dict get $figures lo_cm_v]}]
-            set error [dict get $figures lo_error_deg]
-            lappend rows [list $corner $hg $flo [dict get $figures lo_i_v] [dict get $figures lo_q_v] $error $drop]
+            set figures [lodrive build/review/lo_drive/${corner}_hg${hg}_$flo $netlist $corner $hg $flo]
+            dict with figures {}
+            lappend rows [list $corner $hg $flo $lo_i_v $lo_q_v $lo_ratio_db $lo_error_deg $lo_cm_drop_v $lo_pole_ghz]
 
             set floor [expr {$hg ? 0.5 : 0.4}]
-            foreach phase {lo_i_v lo_q_v} {
-                if {[dict get $figures $phase] < $floor} {
-                    lappend misses "$where: $phase [format %.3f [dict get $figures $phase]] V is under $floor V"
-                }
+            if {$lo_min_v < $floor} {
+                lappend misses "$where: LO [format %.3f $lo_min_v] V is under $floor V"
             }
-            if {$corner in {ss_hot ff_hot} && $flo != 2.44e9 && abs($error) > 1.0} {
-                lappend misses "$where: I/Q phase error [format %.2f $error] degrees is over 1"
+            if {$corner in {ss_hot ff_hot} && $flo != 2.44e9 && abs($lo_error_deg) > 1.0} {
+                lappend misses "$where: I/Q phase error [format %.2f $lo_error_deg] degrees is over 1"
             }
-            if {$corner eq "ss_cold" && $hg && $drop > 0.25} {
-                lappend misses "$where: LO common mode [format %.3f $drop] V below vdd is over 0.25 V"
+            if {$corner eq "ss_cold" && $hg && $lo_cm_drop_v > 0.25} {
+                lappend misses "$where: LO common mode [format %.3f $lo_cm_drop_v] V below vdd is over 0.25 V"
+            }
+            if {$corner eq "ss_hot" && $hg && $lo_pole_ghz < 4.5} {
+                lappend misses "$where: output pole [format %.2f $lo_pole_ghz] GHz is under 4.5 GHz"
             }
         }
     }
 }
 
+# Add the wiring in series with each limiter load, read from the drawn buffer
+set ohms [review::load_ohm]
+set wired [review::load_series $netlist $ohms]
+set wired_rows {}
+foreach corner {ss_cold ss_hot} {
+    puts "review_lo: $corner hg=1 with $ohms ohm in series with each load"
+    set figures [lodrive build/review/lo_drive/${corner}_hg1_wired $wired $corner 1 2.44e9]
+    dict with figures {}
+    lappend wired_rows [list $corner $lo_min_v $lo_cm_drop_v $lo_pole_ghz]
+    if {$lo_cm_drop_v > 0.25} {
+        lappend misses "$corner with the load wiring: LO common mode [format %.3f $lo_cm_drop_v] V below vdd is over 0.25 V"
+    }
+    if {$lo_pole_ghz < 4.5} {
+        lappend misses "$corner with the load wiring: output pole [format %.2f $lo_pole_ghz] GHz is under 4.5 GHz"
+    }
+}
+
 # Write the table
 set fh [open $result w]
-puts $fh "LO drive at the quad gates, iqcore extracted in the schematic mixer"
-puts $fh "(make review-lo: benches/review/lo_drive.sp and scripts/lo_drive.tcl)"
-puts $fh "Amplitudes are the differential LO fundamental, peak. The error is Q minus I, less 90 degrees."
-puts $fh "Checks: at least 0.5 V (HG) and 0.4 V (LP) at every corner; at most 1 degree at ss_hot and ff_hot"
-puts $fh "at 2.400 and 2.4835 GHz; common mode at most 0.25 V below vdd at ss_cold in HG."
+puts $fh "LO drive at the quad gates, every drawn block extracted in the schematic mixer"
+puts $fh "(make review-lo: benches/blocks/lodrive.sp and scripts/lo_drive.tcl)"
+puts $fh "Amplitudes are the differential LO fundamental, peak. The ratio is Q over I, the error is Q"
+puts $fh "minus I less 90 degrees, the drop is the common mode below vdd, and the pole is that of the"
+puts $fh "I output's impedance at the LO crossing. Checks: at least 0.5 V (HG) and 0.4 V (LP) at every"
+puts $fh "corner; at most 1 degree at ss_hot and ff_hot at 2.400 and 2.4835 GHz; common mode at most"
+puts $fh "0.25 V below vdd at ss_cold in HG; pole at least 4.5 GHz at ss_hot in HG."
 puts $fh ""
-puts $fh [format "%-8s %-3s %-10s %8s %8s %10s %9s" corner hg flo_hz lo_i_v lo_q_v error_deg cm_drop_v]
+puts $fh [format "%-8s %-3s %-10s %8s %8s %9s %10s %9s %8s" corner hg flo_hz lo_i_v lo_q_v ratio_db error_deg cm_drop_v pole_ghz]
 foreach row $rows {
-    lassign $row corner hg flo ampI ampQ error drop
-    puts $fh [format "%-8s %-3s %-10s %8.3f %8.3f %10.2f %9.3f" $corner $hg $flo $ampI $ampQ $error $drop]
+    puts $fh [format "%-8s %-3s %-10s %8.3f %8.3f %9.2f %10.2f %9.3f %8.2f" {*}$row]
+}
+puts $fh ""
+puts $fh "With [format %.1f $ohms] ohm in series with each limiter load, the wiring that Magic's resistance"
+puts $fh "extraction of the drawn buffer finds between the load and its output and vdd pins (make readings),"
+puts $fh "HG at 2.44 GHz. Checks: common mode at most 0.25 V below vdd, pole at least 4.5 GHz."
+puts $fh ""
+puts $fh [format "%-8s %8s %9s %8s" corner lo_min_v cm_drop_v pole_ghz]
+foreach row $wired_rows {
+    puts $fh [format "%-8s %8.3f %9.3f %8.2f" {*}$row]
 }
 puts $fh ""
 foreach miss $misses {

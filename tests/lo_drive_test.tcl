@@ -26,6 +26,8 @@ test "lo_drive: amplitudes, phase and common mode of a known record" {
     expect_near [dict get $figures lo_phase_deg] 91.3 0.05 "lo_phase_deg"
     expect_near [dict get $figures lo_error_deg] 1.3 0.05 "lo_error_deg"
     expect_near [dict get $figures lo_cm_v] 1.55 0.002 "lo_cm_v"
+    expect_near [dict get $figures lo_min_v] 0.55 0.002 "lo_min_v, Q the smaller"
+    expect_near [dict get $figures lo_imbalance_db] [expr {20 * log10(0.60 / 0.55)}] 0.02 "lo_imbalance_db, Q the smaller"
 }
 
 test "lo_drive: a lagging Q reads negative" {
@@ -38,6 +40,8 @@ test "lo_drive: phase near 180 degrees stays wrapped" {
     set figures [expect_figures lo_drive.tcl --flo $flo --dir $work --file wrapped.dat]
     expect_near [dict get $figures lo_phase_deg] 179.0 0.05 "lo_phase_deg"
     expect_near [dict get $figures lo_ratio_db] [expr {20 * log10(2.0)}] 0.02 "lo_ratio_db"
+    expect_near [dict get $figures lo_min_v] 0.30 0.002 "lo_min_v, I the smaller"
+    expect_near [dict get $figures lo_imbalance_db] [expr {20 * log10(2.0)}] 0.02 "lo_imbalance_db, I the smaller"
 }
 
 test "lo_drive: a window longer than the record fails" {

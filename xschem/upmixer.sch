@@ -111,3 +111,36 @@ C {iopin.sym} 2600 -240 0 0 {name=p81 lab=bbq_p}
 C {iopin.sym} 2600 -200 0 0 {name=p82 lab=bbq_n}
 C {iopin.sym} 2600 -160 0 0 {name=p83 lab=rf_p}
 C {iopin.sym} 2600 -120 0 0 {name=p84 lab=rf_n}
+C {capa.sym} 2000 100 0 0 {name=Cw7 m=1 value=4f}
+C {lab_pin.sym} 2000 70 0 0 {name=l200 sig_type=std_logic lab=li_p}
+C {lab_pin.sym} 2000 130 0 0 {name=l201 sig_type=std_logic lab=vss}
+T {route estimate, qgen to lobuf, about 30 um of metal2} 2020 90 0 0 0.2 0.2 {}
+C {capa.sym} 2200 100 0 0 {name=Cw8 m=1 value=4f}
+C {lab_pin.sym} 2200 70 0 0 {name=l202 sig_type=std_logic lab=li_n}
+C {lab_pin.sym} 2200 130 0 0 {name=l203 sig_type=std_logic lab=vss}
+C {capa.sym} 2400 100 0 0 {name=Cw9 m=1 value=4f}
+C {lab_pin.sym} 2400 70 0 0 {name=l204 sig_type=std_logic lab=lq_p}
+C {lab_pin.sym} 2400 130 0 0 {name=l205 sig_type=std_logic lab=vss}
+C {capa.sym} 2600 100 0 0 {name=Cw10 m=1 value=4f}
+C {lab_pin.sym} 2600 70 0 0 {name=l206 sig_type=std_logic lab=lq_n}
+C {lab_pin.sym} 2600 130 0 0 {name=l207 sig_type=std_logic lab=vss}
+C {capa.sym} 2000 300 0 0 {name=Cw11 m=1 value=8f}
+C {lab_pin.sym} 2000 270 0 0 {name=l208 sig_type=std_logic lab=loi_p}
+C {lab_pin.sym} 2000 330 0 0 {name=l209 sig_type=std_logic lab=vss}
+T {route estimate, lobuf to the core's LO pins, about 60 um of metal2} 2020 290 0 0 0.2 0.2 {}
+C {capa.sym} 2200 300 0 0 {name=Cw12 m=1 value=8f}
+C {lab_pin.sym} 2200 270 0 0 {name=l210 sig_type=std_logic lab=loi_n}
+C {lab_pin.sym} 2200 330 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {capa.sym} 2400 300 0 0 {name=Cw13 m=1 value=8f}
+C {lab_pin.sym} 2400 270 0 0 {name=l212 sig_type=std_logic lab=loq_p}
+C {lab_pin.sym} 2400 330 0 0 {name=l213 sig_type=std_logic lab=vss}
+C {capa.sym} 2600 300 0 0 {name=Cw14 m=1 value=8f}
+C {lab_pin.sym} 2600 270 0 0 {name=l214 sig_type=std_logic lab=loq_n}
+C {lab_pin.sym} 2600 330 0 0 {name=l215 sig_type=std_logic lab=vss}
+C {capa.sym} 2800 100 0 0 {name=Cw15 m=1 value=20f}
+C {lab_pin.sym} 2800 70 0 0 {name=l216 sig_type=std_logic lab=rf_p}
+C {lab_pin.sym} 2800 130 0 0 {name=l217 sig_type=std_logic lab=vss}
+C {capa.sym} 3000 100 0 0 {name=Cw16 m=1 value=20f}
+C {lab_pin.sym} 3000 70 0 0 {name=l218 sig_type=std_logic lab=rf_n}
+C {lab_pin.sym} 3000 130 0 0 {name=l219 sig_type=std_logic lab=vss}
+T {route estimate, followers to the output pins} 2820 90 0 0 0.2 0.2 {}

@@ -17,7 +17,7 @@ set wr_vecnames
 
 * Run 30 mV differential peak
 save v(rf_p) v(rf_n) v(bbi_p) v(bbi_n)
-tran 5p 200n 0 6.4p
+tran 5p 140n 0 6.4p
 let vout = v(rf_p) - v(rf_n)
 let vin = v(bbi_p) - v(bbi_n)
 wrdata compress30.dat vout vin
@@ -36,7 +36,7 @@ save @m.xdut.xcore.xmtaqp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmtaqp.msk
 save @m.xdut.xcore.xmtaqn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xmtaqn.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xcore.xmtbip.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmtbin.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xcore.xmtbqp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xmtbqn.msky130_fd_pr__nfet_01v8[vdsat]
-tran 5p 200n 0 6.4p
+tran 5p 140n 0 6.4p
 let vout = v(rf_p) - v(rf_n)
 let vin = v(bbi_p) - v(bbi_n)
 let hgm_ip = @m.xdut.xcore.xmgip.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmgip.msky130_fd_pr__nfet_01v8[vdsat]
