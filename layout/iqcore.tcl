@@ -1,69 +1,16 @@
 # iqcore layout
 
-set build [file normalize [file join [file dirname [info script]] .. build layout]]
-file mkdir $build
-drc off
-set vias {}
-puts "iqcore: drawing into $build"
-
-# Paint one layer over a box in um, on the 5 nm grid
-proc rect {layer x1 y1 x2 y2} {
-    set corners [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
-    box values {*}[lmap v $corners {format %.3fum [expr {round($v * 200) / 200.0}]}]
-    paint $layer
-}
-
-# Queue a via stack from metal lo to metal hi over one box. The end metals are wires that
-# already enclose the box, except that a metal1 strip is narrower than a via1 and gets a pad
-# along y. The metals between get pads all round.
-proc stack {lo hi x1 y1 x2 y2} {
-    lassign [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]] x1 x2
-    if {$lo == 1} {
-        rect m1 $x1 [expr {$y1 - 0.06}] $x2 [expr {$y2 + 0.06}]
-    }
-    for {set m [expr {$lo + 1}]} {$m < $hi} {incr m} {
-        rect m$m [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
-    }
-    for {set m $lo} {$m < $hi} {incr m} {
-        lappend ::vias [list via$m $x1 $y1 $x2 $y2]
-    }
-}
-
-# Draw a substrate tap strip up to metal1
-proc tap {x1 y1 x2 y2} {
-    lassign [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]] x1 x2
-    foreach layer {psd li m1} {rect $layer $x1 $y1 $x2 $y2}
-    rect psc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    lappend ::vias [list mcon [expr {$x1 + 0.09}] [expr {$y1 + 0.09}] [expr {$x2 - 0.09}] [expr {$y2 - 0.09}]]
-}
-
-# Draw one kit device into its own cell
-proc device {cell kind params} {
-    load $cell
-    sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $params]
-}
-
-# Place a device cell at x y, mirrored left to right if asked
-proc place {cell x y {flip 0}} {
-    box position [format %.3fum $x] [format %.3fum $y]
-    getcell $cell child 0 0
-    if {$flip} {sideways}
-}
-
-# Label a port on metal
-proc pin {name layer x y index} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    label $name c $layer
-    port make $index
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+begin iqcore
 
 # Draw the device cells
 device iqcore_tail nfet_01v8 {w 10 l 0.5 nf 1 guard 0 botc 0}
 device iqcore_gm nfet_01v8 {w 15 l 0.3 nf 2 guard 0 topc 0}
 device iqcore_sw nfet_01v8_lvt {w 5 l 0.15 nf 8 guard 0}
-device iqcore_rsi res_high_po_5p73 {w 5.73 l 2.8 guard 0}
-device iqcore_rsq res_high_po_5p73 {w 5.73 l 2.8 guard 0}
-device iqcore_rsd res_high_po_5p73 {w 5.73 l 2.8 guard 0}
+set rs_length 2.1
+device iqcore_rsi res_high_po_5p73 [list w 5.73 l $rs_length guard 0]
+device iqcore_rsq res_high_po_5p73 [list w 5.73 l $rs_length guard 0]
+device iqcore_rsd res_high_po_5p73 [list w 5.73 l $rs_length guard 0]
 load iqcore
 box values 0 0 0 0
 
@@ -183,8 +130,9 @@ foreach {cell x} {iqcore_rsd -9.315 iqcore_rsi -3.105 iqcore_rsq 3.105 iqcore_rs
 tap -18.8 66.3 18.8 66.9
 tap -18.8 76.1 18.8 76.7
 foreach x {-9.315 9.315} {
-    rect m1 [expr {$x - 2.0}] 74.9 [expr {$x + 2.0}] 76.1
-    rect m1 [expr {$x - 2.0}] 66.9 [expr {$x + 2.0}] 68.1
+    set head [expr {$rs_length / 2 + 2.0}]
+    rect m1 [expr {$x - 2.0}] [expr {$yres + $head}] [expr {$x + 2.0}] 76.1
+    rect m1 [expr {$x - 2.0}] 66.9 [expr {$x + 2.0}] [expr {$yres - $head}]
 }
 
 # Gm row of 2-finger units with dummies at both ends. The I and Q units interleave and mirror
@@ -330,7 +278,7 @@ foreach side {-1 1} {
 }
 
 # Paint the queued vias over the wires
-foreach v $vias {rect {*}$v}
+paint_vias
 
 # Label the ports
 set index 0
@@ -344,9 +292,4 @@ foreach {name layer x y} [list \
     pin $name $layer $x $y [incr index]
 }
 
-# Write the GDS
-select top cell
-puts "iqcore: bounding box [lmap v [box values] {expr {$v / 200.0}}] um"
-gds write [file join $build iqcore.gds]
-puts "iqcore: wrote [file join $build iqcore.gds]"
-quit -noprompt
+finish iqcore

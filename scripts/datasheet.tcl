@@ -11,7 +11,7 @@ namespace eval datasheet {
 
     # Rows whose figure does not come from their bench's usual source
     variable row_sources {
-        output_noise_folded "estimate from a block run and the whole mixer, iqcore extracted"
+        output_noise_folded "estimate from a block run and the whole mixer, every drawn block extracted"
     }
 
     # Bench conditions of the ssb and wake decks

@@ -38,12 +38,29 @@ proc model::from_signoff {hg} {
             error "$path is not readable"
         }
     }
-    set top [Top [measure::read_text [file join $root build/netlist/upmixer.spice]]]
+    set netlist [measure::read_text [file join $root build/netlist/upmixer.spice]]
+    set top [Top $netlist]
     set dir $env(SIGNOFF_DIR)
     file mkdir $dir
     Write $dir/top.spice $top
+    Write $dir/blocks.spice [Schematic [measure::read_text $env(SIGNOFF_NETLIST)] $netlist]
     return [dict create dir $dir corner $env(SIGNOFF_CORNER) hg [Range $hg] \
-                header $env(SIGNOFF_HEADER) cells $env(SIGNOFF_NETLIST) top $dir/top.spice]
+                header $env(SIGNOFF_HEADER) cells $dir/blocks.spice top $dir/top.spice]
+}
+
+# Cells that signoff gives, with every other block below the top level as its schematic.
+# A configuration that lists one block leaves the rest schematic, as its decks do.
+proc model::Schematic {cells netlist} {
+    set given [regexp -all -inline -line {^\.subckt\s+(\S+)} $cells]
+    set names [lmap {- name} $given {string tolower $name}]
+    set text $cells
+    foreach subckt [regexp -all -inline {(?w)^\.subckt .*?^\.ends[^\n]*\n} $netlist] {
+        regexp {^\.subckt (\S+)} $subckt -> name
+        if {[string tolower $name] ni [concat $names upmixer]} {
+            append text "\n" $subckt
+        }
+    }
+    return $text
 }
 
 # Outside signoff, the corner's header is written here and the extracted core

@@ -113,6 +113,34 @@ proc fit::tank {freqs yre yim f} {
     return [dict create r [expr {1.0 / $g}] l $l c $c f0 [expr {1.0 / (2 * $pi * sqrt($l * $c))}]]
 }
 
+# Frequency of the highest value, from a parabola through it and its two neighbours.
+# The highest point must lie inside the sweep, or the peak is not bracketed.
+proc fit::peak {freqs values} {
+    Numbers frequencies $freqs 3
+    Numbers values $values 3
+    if {[llength $values] != [llength $freqs]} {
+        error "peak: frequency and value columns differ in length"
+    }
+    for {set k 1} {$k < [llength $freqs]} {incr k} {
+        if {!([lindex $freqs $k] > [lindex $freqs $k-1])} {
+            error "peak: the frequencies do not rise"
+        }
+    }
+    set best 0
+    for {set k 1} {$k < [llength $values]} {incr k} {
+        if {[lindex $values $k] > [lindex $values $best]} {
+            set best $k
+        }
+    }
+    if {$best == 0 || $best == [llength $values] - 1} {
+        error "peak: the highest value lies at the end of the sweep ([lindex $freqs $best] Hz)"
+    }
+    lassign [lrange $freqs $best-1 $best+1] fa fb fc
+    lassign [lrange $values $best-1 $best+1] ga gb gc
+    return [expr {$fb - 0.5 * (($fb - $fa) ** 2 * ($gb - $gc) - ($fb - $fc) ** 2 * ($gb - $ga)) /
+                  (($fb - $fa) * ($gb - $gc) - ($fb - $fc) * ($gb - $ga))}]
+}
+
 proc fit::Interpolate {xs ys x} {
     set n [llength $xs]
     for {set k 0} {$k < $n - 1} {incr k} {

@@ -188,3 +188,29 @@ test "model: the context needs signoff or a corner, a range and a folder" {
     expect_error {model::context {--range 1} {}} "*unknown option*"
     expect_error {model::Range 2} "*must be 0 or 1*"
 }
+
+test "model: peak finds the top of a parabola from its highest three points" {
+    set freqs {2.41e9 2.45e9 2.49e9 2.53e9}
+    set values [lmap f $freqs {expr {-3.0 - 1e-18 * ($f - 2.4637e9) ** 2}}]
+    expect_near [fit::peak $freqs $values] 2.4637e9 1e3 "peak"
+}
+
+test "model: peak follows the top whichever neighbour is higher" {
+    set freqs {2.41e9 2.45e9 2.49e9 2.53e9}
+    set low [lmap f $freqs {expr {-1e-18 * ($f - 2.44e9) ** 2}}]
+    set high [lmap f $freqs {expr {-1e-18 * ($f - 2.47e9) ** 2}}]
+    expect_near [fit::peak $freqs $low] 2.44e9 1e3 "peak below the middle point"
+    expect_near [fit::peak $freqs $high] 2.47e9 1e3 "peak above the middle point"
+}
+
+test "model: peak refuses a sweep that does not bracket the top" {
+    expect_error {fit::peak {2.40e9 2.44e9 2.48e9} {-4.0 -3.0 -2.0}} "*end of the sweep*"
+    expect_error {fit::peak {2.40e9 2.44e9 2.48e9} {-2.0 -3.0 -4.0}} "*end of the sweep*"
+}
+
+test "model: peak refuses garbled or mismatched input" {
+    expect_error {fit::peak {2.40e9 2.44e9 x} {-4.0 -3.0 -2.0}} "*not a number*"
+    expect_error {fit::peak {2.40e9 2.44e9} {-4.0 -3.0 -2.0}} "*at least 3*"
+    expect_error {fit::peak {2.40e9 2.44e9 2.48e9 2.5e9} {-4.0 -3.0 -2.0}} "*differ in length*"
+    expect_error {fit::peak {2.44e9 2.40e9 2.48e9} {-4.0 -3.0 -4.0}} "*do not rise*"
+}

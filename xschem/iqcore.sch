@@ -40,11 +40,11 @@ C {lab_pin.sym} 770 -80 0 0 {name=l21 sig_type=std_logic lab=ci_n}
 C {lab_pin.sym} 770 -20 0 0 {name=l22 sig_type=std_logic lab=si_n}
 C {lab_pin.sym} 730 -50 0 0 {name=l23 sig_type=std_logic lab=bbi_n}
 C {lab_pin.sym} 770 -50 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 450 50 0 0 {name=RSi W=5.73 L=2.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 450 50 0 0 {name=RSi W=5.73 L=2.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 450 20 0 0 {name=l25 sig_type=std_logic lab=si_p}
 C {lab_pin.sym} 450 80 0 0 {name=l26 sig_type=std_logic lab=si_n}
 C {lab_pin.sym} 430 50 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {R_S 230 ohm: Gm = 1/(R_S + 2/gm) near 2.3 mS} 470 40 0 0 0.2 0.2 {}
+T {R_S 190 ohm: Gm = 1/(R_S + 2/gm) near 2.6 mS, for 2 dB of gain margin with every block drawn} 470 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MTAip L=0.5 W=70 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 170 0 0 {name=l28 sig_type=std_logic lab=si_p}
 C {lab_pin.sym} 120 230 0 0 {name=l29 sig_type=std_logic lab=vss}
@@ -100,11 +100,11 @@ C {lab_pin.sym} 2170 -80 0 0 {name=l76 sig_type=std_logic lab=cq_n}
 C {lab_pin.sym} 2170 -20 0 0 {name=l77 sig_type=std_logic lab=sq_n}
 C {lab_pin.sym} 2130 -50 0 0 {name=l78 sig_type=std_logic lab=bbq_n}
 C {lab_pin.sym} 2170 -50 0 0 {name=l79 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1850 50 0 0 {name=RSq W=5.73 L=2.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1850 50 0 0 {name=RSq W=5.73 L=2.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1850 20 0 0 {name=l80 sig_type=std_logic lab=sq_p}
 C {lab_pin.sym} 1850 80 0 0 {name=l81 sig_type=std_logic lab=sq_n}
 C {lab_pin.sym} 1830 50 0 0 {name=l82 sig_type=std_logic lab=vss}
-T {R_S 230 ohm: Gm = 1/(R_S + 2/gm) near 2.3 mS} 1870 40 0 0 0.2 0.2 {}
+T {R_S 190 ohm: Gm = 1/(R_S + 2/gm) near 2.6 mS, for 2 dB of gain margin with every block drawn} 1870 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MTAqp L=0.5 W=70 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 0 {name=l83 sig_type=std_logic lab=sq_p}
 C {lab_pin.sym} 1520 230 0 0 {name=l84 sig_type=std_logic lab=vss}

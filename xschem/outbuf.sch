@@ -39,22 +39,6 @@ C {lab_pin.sym} 620 170 0 0 {name=l21 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 620 230 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 200 0 0 {name=l23 sig_type=std_logic lab=vbn_b}
 C {lab_pin.sym} 620 200 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {capa.sym} 0 400 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 0 370 0 0 {name=l25 sig_type=std_logic lab=in_p}
-C {lab_pin.sym} 0 430 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {wire estimate} 20 390 0 0 0.2 0.2 {}
-C {capa.sym} 200 400 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 200 370 0 0 {name=l27 sig_type=std_logic lab=in_n}
-C {lab_pin.sym} 200 430 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {wire estimate} 220 390 0 0 0.2 0.2 {}
-C {capa.sym} 400 400 0 0 {name=Cw3 m=1 value=20f}
-C {lab_pin.sym} 400 370 0 0 {name=l29 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 400 430 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {wire estimate, route to the pad} 420 390 0 0 0.2 0.2 {}
-C {capa.sym} 600 400 0 0 {name=Cw4 m=1 value=20f}
-C {lab_pin.sym} 600 370 0 0 {name=l31 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 600 430 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {wire estimate} 620 390 0 0 0.2 0.2 {}
 C {iopin.sym} 1100 -100 0 0 {name=p33 lab=in_p}
 C {iopin.sym} 1100 -60 0 0 {name=p34 lab=in_n}
 C {iopin.sym} 1100 -20 0 0 {name=p35 lab=out_p}

@@ -11,10 +11,10 @@ T {carry equal load, so both branches face the same way and the li and lq routes
 T {vb_lo is a virtual ground for the differential LO and sets the preamplifier DC through RB, RI and RQ.} 0 -300 0 0 0.25 0.25 {}
 T {MIM pin c1 is the met3 bottom plate. It goes to lop, lon, vb_lo or a_p and never to li or lq.} 0 -270 0 0 0.25 0.25 {}
 T {At power-up vb_lo must deliver about 5 pC into the couplers, with 1 mA peak from an ideal step.} 0 -240 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CC1 model=cap_mim_m3_1 W=24.22 L=18.5 MF=2 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=a_p}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=lop}
-T {1.82 pF coupler, 36 ohm at 2.44 GHz} 30 40 0 0 0.2 0.2 {}
+T {1.82 pF coupler, 36 ohm at 2.44 GHz, as two 24.22 x 18.5 units that fit the height of one drawn half.} 30 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=RB1
 W=0.69
 L=4.2
@@ -26,61 +26,37 @@ C {lab_pin.sym} 300 30 0 0 {name=l4 sig_type=std_logic lab=vb_lo}
 C {lab_pin.sym} 280 0 0 0 {name=l5 sig_type=std_logic lab=vss}
 T {2.5 kohm, settles in 31 ns at ss_hot} 330 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=RI1
-W=2.85
-L=4.45
+W=1.41
+L=3.9
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=2}
 C {lab_pin.sym} 600 -30 0 0 {name=l6 sig_type=std_logic lab=a_p}
 C {lab_pin.sym} 600 30 0 0 {name=l7 sig_type=std_logic lab=li_p}
 C {lab_pin.sym} 580 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {RC branch, 650 ohm, W 2.85 to match} 630 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CI1 model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
+T {RC branch, 588 ohm as two parallel 1.41 x 3.9 units, interleaved with the other branch in the layout.} 630 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CI1 model=cap_mim_m3_1 W=2.85 L=8.18 MF=2 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=l9 sig_type=std_logic lab=li_p}
 C {lab_pin.sym} 900 30 0 0 {name=l10 sig_type=std_logic lab=vb_lo}
-T {RC branch, 100 fF} 930 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CQ1 model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
+T {RC branch, 100 fF as two 2.85 x 8.18 units. Equal units keep 90 degrees with the drawn loads.} 930 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CQ1 model=cap_mim_m3_1 W=2.85 L=8.18 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l11 sig_type=std_logic lab=lq_p}
 C {lab_pin.sym} 1200 30 0 0 {name=l12 sig_type=std_logic lab=a_p}
-T {CR branch, 100 fF} 1230 40 0 0 0.2 0.2 {}
+T {CR branch, 100 fF as two 2.85 x 8.18 units. Equal units keep 90 degrees with the drawn loads.} 1230 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=RQ1
-W=2.85
-L=4.45
+W=1.41
+L=3.9
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=2}
 C {lab_pin.sym} 1500 -30 0 0 {name=l13 sig_type=std_logic lab=lq_p}
 C {lab_pin.sym} 1500 30 0 0 {name=l14 sig_type=std_logic lab=vb_lo}
 C {lab_pin.sym} 1480 0 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {CR branch, 650 ohm, W 2.85 to match} 1530 40 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 180 0 0 {name=CwA1
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 0 150 0 0 {name=l16 sig_type=std_logic lab=a_p}
-C {lab_pin.sym} 0 210 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {wire estimate, coupler to branches} 30 220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 180 0 0 {name=CwI1
-m=1
-value=6f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 600 150 0 0 {name=l18 sig_type=std_logic lab=li_p}
-C {lab_pin.sym} 600 210 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {wire estimate, route to lobuf I} 630 220 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 180 0 0 {name=CwQ1
-m=1
-value=6f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1200 150 0 0 {name=l20 sig_type=std_logic lab=lq_p}
-C {lab_pin.sym} 1200 210 0 0 {name=l21 sig_type=std_logic lab=vss}
-T {wire estimate, route to lobuf Q} 1230 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 360 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {CR branch, 588 ohm. The drawn lq track couples 10.8 fF to a, which adds to CQ, so R (C + 10.8 fF) = 65 ps centres Q/I at tt.} 1530 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 360 0 0 {name=CC2 model=cap_mim_m3_1 W=24.22 L=18.5 MF=2 spiceprefix=X}
 C {lab_pin.sym} 0 330 0 0 {name=l22 sig_type=std_logic lab=a_n}
 C {lab_pin.sym} 0 390 0 0 {name=l23 sig_type=std_logic lab=lon}
-T {1.82 pF coupler, 36 ohm at 2.44 GHz} 30 400 0 0 0.2 0.2 {}
+T {1.82 pF coupler, 36 ohm at 2.44 GHz, as two 24.22 x 18.5 units that fit the height of one drawn half.} 30 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 360 0 0 {name=RB2
 W=0.69
 L=4.2
@@ -92,57 +68,33 @@ C {lab_pin.sym} 300 390 0 0 {name=l25 sig_type=std_logic lab=vb_lo}
 C {lab_pin.sym} 280 360 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {2.5 kohm, settles in 31 ns at ss_hot} 330 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 360 0 0 {name=RI2
-W=2.85
-L=4.45
+W=1.41
+L=3.9
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=2}
 C {lab_pin.sym} 600 330 0 0 {name=l27 sig_type=std_logic lab=a_n}
 C {lab_pin.sym} 600 390 0 0 {name=l28 sig_type=std_logic lab=li_n}
 C {lab_pin.sym} 580 360 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {RC branch, 650 ohm, W 2.85 to match} 630 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 360 0 0 {name=CI2 model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
+T {RC branch, 588 ohm as two parallel 1.41 x 3.9 units, interleaved with the other branch in the layout.} 630 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 360 0 0 {name=CI2 model=cap_mim_m3_1 W=2.85 L=8.18 MF=2 spiceprefix=X}
 C {lab_pin.sym} 900 330 0 0 {name=l30 sig_type=std_logic lab=li_n}
 C {lab_pin.sym} 900 390 0 0 {name=l31 sig_type=std_logic lab=vb_lo}
-T {RC branch, 100 fF} 930 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 360 0 0 {name=CQ2 model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
+T {RC branch, 100 fF as two 2.85 x 8.18 units. Equal units keep 90 degrees with the drawn loads.} 930 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 360 0 0 {name=CQ2 model=cap_mim_m3_1 W=2.85 L=8.18 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1200 330 0 0 {name=l32 sig_type=std_logic lab=lq_n}
 C {lab_pin.sym} 1200 390 0 0 {name=l33 sig_type=std_logic lab=a_n}
-T {CR branch, 100 fF} 1230 400 0 0 0.2 0.2 {}
+T {CR branch, 100 fF as two 2.85 x 8.18 units. Equal units keep 90 degrees with the drawn loads.} 1230 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 360 0 0 {name=RQ2
-W=2.85
-L=4.45
+W=1.41
+L=3.9
 model=res_high_po
 spiceprefix=X
-mult=1}
+mult=2}
 C {lab_pin.sym} 1500 330 0 0 {name=l34 sig_type=std_logic lab=lq_n}
 C {lab_pin.sym} 1500 390 0 0 {name=l35 sig_type=std_logic lab=vb_lo}
 C {lab_pin.sym} 1480 360 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {CR branch, 650 ohm, W 2.85 to match} 1530 400 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 540 0 0 {name=CwA2
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 0 510 0 0 {name=l37 sig_type=std_logic lab=a_n}
-C {lab_pin.sym} 0 570 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {wire estimate, coupler to branches} 30 580 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 540 0 0 {name=CwI2
-m=1
-value=6f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 600 510 0 0 {name=l39 sig_type=std_logic lab=li_n}
-C {lab_pin.sym} 600 570 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {wire estimate, route to lobuf I} 630 580 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 540 0 0 {name=CwQ2
-m=1
-value=6f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1200 510 0 0 {name=l41 sig_type=std_logic lab=lq_n}
-C {lab_pin.sym} 1200 570 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {wire estimate, route to lobuf Q} 1230 580 0 0 0.2 0.2 {}
+T {CR branch, 588 ohm. The drawn lq track couples 10.8 fF to a, which adds to CQ, so R (C + 10.8 fF) = 65 ps centres Q/I at tt.} 1530 400 0 0 0.2 0.2 {}
 C {ipin.sym} 1900 0 0 0 {name=p1 lab=lop}
 C {ipin.sym} 1900 30 0 0 {name=p2 lab=lon}
 C {opin.sym} 1900 60 0 0 {name=p3 lab=li_p}

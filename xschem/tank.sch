@@ -17,21 +17,14 @@ C {lab_pin.sym} 400 -30 0 0 {name=l4 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 30 0 0 {name=l5 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=vdd}
 T {Poly bodies sit over n-well tied to vdd.} 0 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CTa model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=CTa model=cap_mim_m3_1 W=13.0 L=13.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l7 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 0 230 0 0 {name=l8 sig_type=std_logic lab=out_n}
-T {0.37 pF each, tuned on the whole mixer between the cap corners. The halves face opposite ways, so each node sees one top and one bottom plate} 20 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CTb model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+T {0.35 pF each, tuned on the whole mixer with every block extracted, for the worse of ss_hot and ff_hot. The halves face opposite ways, so each node sees one top and one bottom plate} 20 190 0 0 0.2 0.2 {}
+T {W and L equal the unit side set at the top of layout/tank.tcl, so change both together} 20 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CTb model=cap_mim_m3_1 W=13.0 L=13.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 0 {name=l9 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 400 230 0 0 {name=l10 sig_type=std_logic lab=out_p}
-C {capa.sym} 800 200 0 0 {name=Cw1 m=1 value=10f}
-C {lab_pin.sym} 800 170 0 0 {name=l11 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 800 230 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {wire estimate} 820 190 0 0 0.2 0.2 {}
-C {capa.sym} 1000 200 0 0 {name=Cw2 m=1 value=10f}
-C {lab_pin.sym} 1000 170 0 0 {name=l13 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 1000 230 0 0 {name=l14 sig_type=std_logic lab=vdd}
-T {wire estimate} 1020 190 0 0 0.2 0.2 {}
 C {iopin.sym} 1300 -100 0 0 {name=p15 lab=out_p}
 C {iopin.sym} 1300 -60 0 0 {name=p16 lab=out_n}
 C {iopin.sym} 1300 -20 0 0 {name=p17 lab=vdd}
