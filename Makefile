@@ -3,6 +3,7 @@
 BLOCKS   := qgen lobuf iqcore tank coil outbuf bias upmixer
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice) build/netlist/qgen_schematic.spice
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_CONFIGS := $(filter-out signoff/upmixer.toml,$(CONFIGS))
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
@@ -82,14 +83,24 @@ layout-png: layout
 test:
 	tclsh tests/run.tcl
 
-# Build from source, test, then sign off every configuration
+# Build from source, test, then sign off every configuration. The drawn blocks' configurations
+# each keep only a few cores busy, so they run side by side, each into its own log, before the
+# whole mixer's.
 check: netlist layout reduced model test
 	@echo "== signoff/pending"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(nothing pending)"; fi
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/check
+	@for config in $(BLOCK_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		{ signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; } & \
+	done; wait
+	@status=0; for config in $(BLOCK_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/check/$$name.log; \
+		test "$$(cat build/check/$$name.status)" = 0 || status=1; \
+	done; exit $$status
+	@echo "== signoff run signoff/upmixer.toml"
+	@signoff run signoff/upmixer.toml
 
 # Design review runs outside CI; each writes its result under doc/results
 review: review-lo review-lo-drive review-switch-offset review-tank review-band-edge review-headroom
