@@ -22,7 +22,8 @@ The core's output current is
 
 .. math::
 
-   i_{out} = \frac{4}{\pi}\,\eta\,\left[i_I(v_I)\,c_I(t) + (1 + \varepsilon)\,i_Q(v_Q)\,c_Q(t)\right]
+   i_{out} = \frac{4}{\pi}\,\eta\,\left[i_I(v_I)\,c_I(t) + (1 +
+   \varepsilon)\,i_Q(v_Q)\,c_Q(t)\right]
 
 where :math:`v_I` and :math:`v_Q` are the differential baseband voltages at the pins and each
 transconductor follows :math:`i(v) = G_m V_{sat} \tanh(v / V_{sat})`. The LO across LOP and LON
@@ -92,7 +93,9 @@ Block runs
 ----------
 
 scripts/model.tcl makes every fixture from the netlist of the run itself: the corner's header, the
-blocks that the bench lists in ``cell`` (iqcore extracted), and two variants of the top level that
+blocks that the bench lists in ``cell`` (every drawn block extracted, with the lobufs, the core and
+the followers taken with their fingers merged, and any block a configuration leaves out taken as
+its schematic), and two variants of the top level that
 bring the core's outputs and the LO nets out to ports. Each fixture has its own 50 uA reference,
 the bench's 50 ohm LO sources and 200 ohm baseband sources, and 300 fF per RF pin.
 
@@ -143,7 +146,7 @@ Results
 -------
 
 The model bench in the clean-clone CI run (``signoff run signoff/upmixer.toml``, model; every
-transistor figure is the whole mixer with the extracted core) gives:
+transistor figure is the whole mixer with every drawn block extracted) gives:
 
 .. list-table::
    :header-rows: 1
@@ -156,72 +159,73 @@ transistor figure is the whole mixer with the extracted core) gives:
      - Transistor IRR (dB)
      - Tank f0 (GHz)
    * - tt, HG
-     - -1.94
-     - -1.92
-     - -0.020
-     - 66.66
-     - 68.29
-     - 2.470
+     - -1.32
+     - -1.31
+     - -0.008
+     - 61.96
+     - 63.18
+     - 2.485
    * - tt, LP
-     - -7.33
-     - -7.47
-     - 0.138
-     - 68.16
-     - 69.33
-     - 2.465
+     - -7.31
+     - -7.49
+     - 0.183
+     - 61.06
+     - 61.90
+     - 2.480
    * - ss_cold, HG
-     - -2.73
-     - -2.71
-     - -0.024
-     - 55.60
-     - 54.88
-     - 2.334
+     - -1.46
+     - -1.45
+     - -0.013
+     - 59.56
+     - 61.96
+     - 2.355
    * - ss_cold, LP
-     - -7.65
-     - -7.82
-     - 0.164
-     - 41.86
-     - 42.13
-     - 2.329
+     - -6.81
+     - -7.05
+     - 0.239
+     - 41.94
+     - 41.94
+     - 2.351
    * - ss_hot, HG
-     - -4.27
-     - -4.25
-     - -0.023
-     - 40.37
-     - 40.61
-     - 2.332
+     - -3.27
+     - -3.25
+     - -0.020
+     - 46.49
+     - 46.49
+     - 2.354
    * - ss_hot, LP
-     - -9.71
-     - -9.81
-     - 0.093
-     - 40.05
-     - 40.91
-     - 2.329
+     - -9.25
+     - -9.38
+     - 0.128
+     - 39.98
+     - 40.54
+     - 2.350
    * - ff_hot, HG
-     - -3.49
-     - -3.49
-     - 0.004
-     - 36.69
-     - 36.51
-     - 2.622
+     - -3.15
+     - -3.16
+     - 0.010
+     - 40.06
+     - 39.85
+     - 2.629
    * - ff_hot, LP
-     - -9.28
-     - -9.39
-     - 0.104
-     - 44.48
-     - 44.83
-     - 2.617
+     - -9.70
+     - -9.82
+     - 0.125
+     - 50.58
+     - 50.73
+     - 2.624
 
-The band bench's least image rejection is 56.35 dB at tt, 52.42 dB at ss_cold and 39.11 dB at
-ss_hot (all at 2.4835 GHz and 20 MHz), and 35.60 dB at ff_hot (2.400 GHz and 1 MHz). At the band
-edges with 20 MHz baseband, ``make model-vs-transistors`` finds the model within 0.22 dB of the
-transistors' gain everywhere, and within 0.9 dB of their image rejection at ss_hot and ff_hot,
-where it is lowest (doc/results/model_vs_transistors.txt). Where the image lies 50 to 60 dB
-down, at tt and ss_cold, the model differs by up to 4.7 dB, because it has no baseband phase
-error between I and Q. The same run puts the tank block's resonance at tt 0.70 % below the whole
-mixer's gain peak, inside the 1 % of design review F1.
+The band bench's least image rejection is 59.08 dB at tt (2.4835 GHz, 1 MHz), 58.07 dB at ss_cold
+and 44.97 dB at ss_hot (both at 2.4835 GHz and 20 MHz), and 38.97 dB at ff_hot (2.400 GHz and 1
+MHz). At the band edges with 20 MHz baseband, ``make model-vs-transistors`` finds the model within
+0.20 dB of the transistors' gain everywhere, and within 0.2 dB of their image rejection at ff_hot,
+where it is lowest (doc/results/model_vs_transistors.txt). At ss_hot it differs by up to 2.5 dB, and
+where the image lies 50 to 60 dB down, at tt and ss_cold, by up to 7.4 dB, because the model carries
+no baseband phase error between I and Q. The same run puts the tank block's resonance at tt 0.63 %
+below the whole mixer's gain peak, inside the 1 % of design review F1.
 
-Run alone, one model bench run took 107 s of CPU time (``time tclsh scripts/model_bench.tcl
---corner ss_hot --hg 0 --dir ...``), most of it the transistor ssb run and the block runs'
-transient, and one band bench run took 53 s (``time tclsh scripts/band_bench.tcl --corner ff_hot
---dir ...``).
+Run alone with every drawn block extracted and the fingers merged, one model bench run took 99 s
+of CPU time (``time tclsh scripts/model_bench.tcl --corner ss_hot --hg 0 --dir ...``), most of it
+the transistor ssb run and the block runs' transient, and one band bench run took 76 s (``time
+tclsh scripts/band_bench.tcl --corner ff_hot --dir ...``). With only the core drawn, as Magic wrote
+it, they took 107 and 53 s.

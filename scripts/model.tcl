@@ -63,7 +63,7 @@ proc model::Schematic {cells netlist} {
     return $text
 }
 
-# Outside signoff, the corner's header is written here and the extracted core
+# Outside signoff, the corner's header is written here and the drawn blocks' extractions
 # takes the place of its schematic
 proc model::standalone {corner hg dir} {
     file mkdir $dir

@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] model.tcl]
 
 set folder build/review/model_vs_transistors
 set edges {{2.4e9 20e6} {2.4835e9 20e6}}
-set peak_los {2.40e9 2.44e9 2.48e9 2.52e9}
+set peak_los {2.40e9 2.44e9 2.48e9 2.52e9 2.56e9}
 set workers 4
 
 # One corner: block runs, the model and the transistors at both band edges, HG
@@ -63,7 +63,7 @@ proc write_table {result} {
     set fh [open $result w]
     puts $fh "Model against transistors at the band edges, HG, fBB = 20 MHz"
     puts $fh "(make model-vs-transistors: scripts/model_vs_transistors.tcl; model parameters from block"
-    puts $fh "runs at 2.44 GHz and each corner, transistors are the whole mixer with the extracted core)"
+    puts $fh "runs at 2.44 GHz and each corner, transistors are the whole mixer with every drawn block extracted)"
     puts $fh ""
     puts $fh [format "%-8s %8s %10s %8s %11s %8s %9s" corner flo_ghz irr_model irr_tr gain_model gain_tr gain_err]
     foreach corner [dict keys $corners] {

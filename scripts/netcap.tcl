@@ -31,11 +31,8 @@ proc netcap::value {text} {
     return [expr {$mantissa * $scale}]
 }
 
-# Sum, for every net, the capacitors that touch it, to ground and to other nets
-proc netcap::sums {path} {
-    set text [measure::read_text $path]
-
-    # Join continuation lines
+# Lines of a netlist, each with its continuation lines joined on
+proc netcap::lines {text} {
     set lines {}
     foreach line [split $text \n] {
         if {[string match "+*" $line] && [llength $lines]} {
@@ -44,6 +41,14 @@ proc netcap::sums {path} {
             lappend lines $line
         }
     }
+    return $lines
+}
+
+# Sum, for every net, the capacitors that touch it, to ground and to other nets
+proc netcap::sums {path} {
+    set text [measure::read_text $path]
+
+    set lines [lines $text]
 
     set total [dict create]
     set count 0

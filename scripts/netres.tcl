@@ -8,14 +8,7 @@ namespace eval netres {}
 # Read resistors and devices from an extracted netlist. A node such as out_p.t2 or
 # out_p.n0 is a point on net out_p.
 proc netres::read {path} {
-    set lines {}
-    foreach line [split [measure::read_text $path] \n] {
-        if {[string match "+*" $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [netcap::lines [measure::read_text $path]]
     set resistors {}
     set devices {}
     foreach line $lines {

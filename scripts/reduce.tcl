@@ -38,14 +38,7 @@ proc reduce::Transistor {line} {
 # join the same two nets are one device with the widths and fingers added, and each
 # junction's area and perimeter stay with the net that it lies on.
 proc reduce::merge {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match "+*" $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [netcap::lines $text]
     set kept {}
     set groups [dict create]
     set order {}

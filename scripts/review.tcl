@@ -109,6 +109,15 @@ proc review::result {arguments} {
     return $result
 }
 
+# Inside a job's own process, run the job and leave; otherwise take the result file
+proc review::job_or_result {arguments job} {
+    if {[lindex $arguments 0] eq "job"} {
+        $job {*}[lrange $arguments 1 end]
+        exit 0
+    }
+    return [result $arguments]
+}
+
 # Run every job as its own process of the calling script, a fixed number at a time
 proc review::jobs {jobs workers name} {
     global argv0

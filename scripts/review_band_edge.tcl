@@ -14,11 +14,7 @@ proc edge_job {corner flo} {
 }
 
 measure::run {
-    if {[lindex $argv 0] eq "job"} {
-        edge_job {*}[lrange $argv 1 end]
-        exit 0
-    }
-    set result [review::result $argv]
+    set result [review::job_or_result $argv edge_job]
     set jobs {}
     foreach corner [dict keys $corners] {
         foreach flo $edges {

@@ -17,7 +17,7 @@ foreach corner [dict keys $corners] {
     lappend rows [list $corner [dict get $figures delta_db] [dict get $figures headroom_gm_mv] [dict get $figures headroom_tail_mv]]
 }
 
-# Add the wiring in series with each limiter load at ss_hot, read from the drawn buffer
+# Add the wiring between vdd and each limiter load at ss_hot, read from the drawn buffer
 set ohms [review::load_ohm]
 puts "review_headroom: ss_hot with $ohms ohm in series with each load"
 set run [review::run build/review/headroom/ss_hot_wired [review::load_series $netlist $ohms] \
@@ -31,8 +31,8 @@ puts $fh "Gm and tail headroom at 150 mV differential peak, HG, schematic core"
 puts $fh "(make review-headroom: benches/review/headroom.sp and scripts/compress.tcl)"
 puts $fh "Headroom is the least V_DS - V_dsat over the last baseband period, of the four Gm devices"
 puts $fh "and of the four tail legs. The signed-off compress bench gives V_DS alone on the extracted core."
-puts $fh "ss_hot+wiring adds [format %.1f $ohms] ohm in series with each limiter load, the wiring that Magic's"
-puts $fh "resistance extraction of the drawn buffer finds (make readings)."
+puts $fh "ss_hot+wiring adds [format %.1f $ohms] ohm between vdd and each limiter load, the wiring that"
+puts $fh "Magic's resistance extraction of the drawn buffer finds on the load's vdd side (make readings)."
 puts $fh ""
 puts $fh [format "%-14s %9s %12s %14s" corner delta_db gm_mv tail_mv]
 foreach row $rows {

@@ -49,7 +49,7 @@ foreach corner [dict keys $corners] {
     }
 }
 
-# Add the wiring in series with each limiter load, read from the drawn buffer
+# Add the wiring between vdd and each limiter load, read from the drawn buffer
 set ohms [review::load_ohm]
 set wired [review::load_series $netlist $ohms]
 set wired_rows {}
@@ -81,9 +81,9 @@ foreach row $rows {
     puts $fh [format "%-8s %-3s %-10s %8.3f %8.3f %9.2f %10.2f %9.3f %8.2f" {*}$row]
 }
 puts $fh ""
-puts $fh "With [format %.1f $ohms] ohm in series with each limiter load, the wiring that Magic's resistance"
-puts $fh "extraction of the drawn buffer finds between the load and its output and vdd pins (make readings),"
-puts $fh "HG at 2.44 GHz. Checks: common mode at most 0.25 V below vdd, pole at least 4.5 GHz."
+puts $fh "With [format %.1f $ohms] ohm between vdd and each limiter load, the wiring that Magic's resistance"
+puts $fh "extraction of the drawn buffer finds on the load's vdd side (make readings), HG at 2.44 GHz."
+puts $fh "Checks: common mode at most 0.25 V below vdd, pole at least 4.5 GHz."
 puts $fh ""
 puts $fh [format "%-8s %8s %9s %8s" corner lo_min_v cm_drop_v pole_ghz]
 foreach row $wired_rows {

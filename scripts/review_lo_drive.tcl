@@ -24,11 +24,7 @@ proc level_figures {corner hg level} {
 }
 
 measure::run {
-    if {[lindex $argv 0] eq "job"} {
-        level_job {*}[lrange $argv 1 end]
-        exit 0
-    }
-    set result [review::result $argv]
+    set result [review::job_or_result $argv level_job]
     set jobs {}
     foreach corner [dict keys $corners] {
         foreach hg {1 0} {

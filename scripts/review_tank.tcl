@@ -27,11 +27,7 @@ proc size_job {size corner hg} {
 }
 
 measure::run {
-    if {[lindex $argv 0] eq "job"} {
-        size_job {*}[lrange $argv 1 end]
-        exit 0
-    }
-    set result [review::result $argv]
+    set result [review::job_or_result $argv size_job]
     set jobs {}
     foreach size $sizes {
         foreach case $cases {
